@@ -11,7 +11,7 @@ XMdrive OUT D2 VDD VDD sg13_lv_pmos w=20u l=2u ng=5 $ 5x load density, 10 uA wit
 XMsink OUT NBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=5 $ 10 uA, second pole near 16 MHz on 2 pF
 
 * compensation
-XCc CZ OUT cap_cmim w=40u l=40u $ 2.5 pF Miller capacitor, 3.5 MHz unity gain for the follower loop
+XCc CZ OUT cap_cmim w=46u l=46u $ 3.2 pF Miller capacitor, 60 degrees for the follower loop at fast_hot
 XRz D2 CZ VSS rhigh w=1u l=6.6u $ 10 kohm, twice 1/gm of XMdrive for a left-half-plane zero
 
 * estimated wire loads
