@@ -37,11 +37,23 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * VREF filter, pseudo-resistor and bypass
 .subckt bias_filter VIN VOUT BYPASS VDD VSS
-* diode pair, each in its own well at its outer terminal
-XMR1 VIN mid mid VIN sg13_lv_pmos w=0.15u l=4u ng=1
-XMR2 VOUT mid mid VOUT sg13_lv_pmos w=0.15u l=4u ng=1
-* 2 pF
-XCF VOUT VSS cap_cmim w=36u l=36u
+* 10 Mohm in ten segments
+* A pseudo-resistor can't carry the preamp input's gate current (15 pA at tt,
+* 43 pA at fast_hot) without moving VREF by hundreds of millivolts, so the
+* filter is rhigh. 10 Mohm with 10 pF meets R C^2 = 1e-15 ohm F^2 and drops
+* under 0.5 mV.
+XR1 VIN n1 VSS rhigh w=0.5u l=330u
+XR2 n1 n2 VSS rhigh w=0.5u l=330u
+XR3 n2 n3 VSS rhigh w=0.5u l=330u
+XR4 n3 n4 VSS rhigh w=0.5u l=330u
+XR5 n4 n5 VSS rhigh w=0.5u l=330u
+XR6 n5 n6 VSS rhigh w=0.5u l=330u
+XR7 n6 n7 VSS rhigh w=0.5u l=330u
+XR8 n7 n8 VSS rhigh w=0.5u l=330u
+XR9 n8 n9 VSS rhigh w=0.5u l=330u
+XR10 n9 VOUT VSS rhigh w=0.5u l=330u
+* 10 pF
+XCF VOUT VSS cap_cmim w=80.5u l=80.5u
 XINV1 BYPASS bypass_n VDD VSS bias_inverter
 XINV2 bypass_n bypass_d VDD VSS bias_inverter
 * narrow switch keeps the release injection under 0.2 mV on the filter

@@ -19,9 +19,10 @@ XMNCB vcn vcn VSS VSS sg13_lv_nmos w=1u l=3u ng=1
 XMT tail vbp VDD VDD sg13_lv_pmos w=100u l=1u ng=50
 
 * Keep the input gate short and small, because its tunnelling current flows into IN
-* and the gate must carry it (15 pA at tt, 43 pA at fast_hot for this size).
-XM1 fa INN tail tail sg13_lv_pmos w=48u l=0.5u ng=8
-XM2 fb INP tail tail sg13_lv_pmos w=48u l=0.5u ng=8
+* and the feedback gate must carry it. 24 um2 of gate drew 15 pA at tt and 43 pA
+* at fast_hot, more than I0, and pulled the output 40 mV under VREF there.
+XM1 fa INN tail tail sg13_lv_pmos w=16u l=0.18u ng=8
+XM2 fb INP tail tail sg13_lv_pmos w=16u l=0.18u ng=8
 
 * folding sinks, 40 uA each, long for low noise, wide for 0.15 V of headroom
 XMSA fa IBIAS VSS VSS sg13_lv_nmos w=48u l=2u ng=20
