@@ -52,5 +52,13 @@ let gain3 = held3 * 1e3 / 1.33
 echo "gain_mv_per_fc = $&gain1"
 echo "gain_mv_per_fc = $&gain2"
 echo "gain_mv_per_fc = $&gain3"
+
+* Held levels in millivolts
+let held1_mv = held1 * 1e3
+let held2_mv = held2 * 1e3
+let held3_mv = held3 * 1e3
+echo "held_mv = $&held1_mv"
+echo "held_mv = $&held2_mv"
+echo "held_mv = $&held3_mv"
 .endc
 .end

@@ -17,6 +17,10 @@ Xhit1 IN STROBE hit q=0.67f t0=7.5u strobe_width=50n
 Rshot IN shot {2*1.380649e-23*300.15/(1.602176634e-19*ileak)} temp=27
 Cshot shot 0 1
 
+* Input of the noise analysis: a current into IN with no DC value, so the
+* noise analysis has an AC source to refer to. The figure is the output noise.
+Inoise 0 IN DC 0 AC 1
+
 .include harness.sp
 .include ../circuits/channel.sp
 
@@ -25,7 +29,7 @@ set num_threads=1
 set filetype=ascii
 
 * Noise at the shaper output while armed
-noise v(xdut.SHAPED) Ileak dec 20 1 100meg 1
+noise v(xdut.SHAPED) Inoise dec 20 1 100meg 1
 setplot noise1
 write noise.raw
 

@@ -45,6 +45,8 @@ foreach line 1 2 3 4 5 6
   let sense = i(Vs{$line})
   let final = sense[length(sense) - 1]
   let err = abs(sense - final)/abs(final)
+  * Start from 1 s so that a failed measure fails the row
+  let t_last = 1
   meas tran t_last when err=0.05 cross=LAST
   let settle = (t_last - tramp)*1e6
   if settle < 0

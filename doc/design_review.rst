@@ -19,7 +19,7 @@ First review of the plan
      - At slow_cold, levels made as a beta-multiplier current times rhigh drift with temperature and resistor corner, so the shaper rests on its OTAs' floor and the follower's sink leaves saturation.
      - serious
      - Level current PTAT plus CTAT. VSHAPE comes from an NMOS replica of the follower and its sink, and VX is derived from it so that the gain stage rests at VSHAPE.
-     - ``levels`` at the three corners and the crossings (table in ``doc/levels.rst``), ``linearity_500ns`` and ``linearity_2us`` at slow_cold.
+     - ``levels`` at the three corners and the crossings (table in ``doc/levels.rst``), ``linearity_500ns`` and ``linearity_2us`` at slow_cold. Still open: VREF spans 0.324 to 0.390 V over the corners and crossings, and gain_500ns and inl_2us fail at slow_cold (``signoff/pending``).
    * - 2
      - VX and VREF with hundreds of kilohms of source resistance carry the gain-stage divider current and the replica current, so the gain stage rests low and its DC gain falls to about 2.
      - serious
@@ -39,12 +39,12 @@ First review of the plan
      - On the 2 us range the held level is a difference of two samples about 3 us apart, so 100 kHz ripple before the switches counts up to 1.62 times, and the 20 MHz residue adds more.
      - serious
      - Budget set as held shift, with a second-order low-pass in front of the follower.
-     - ``ripple`` at every corner, events at 0, 90, 180 and 270 degrees and at the two worst phases, the strobe stepped through the clock period.
+     - ``ripple`` at every corner, events at 0, 90, 180 and 270 degrees and at the two worst phases, the strobe stepped through the clock period. Still open: 9 of 18 events exceed 200 e- (``signoff/pending``).
    * - 6
      - VREF is the preamp's non-inverting input, so its filter's kT/C enters times CT. With 5 pF and 1 Mohm that alone is about 250 e-.
      - serious
-     - MOS pseudo-resistor of 1 Gohm or more with 2 pF, bypassed at power-up.
-     - ``noise`` with the transistor bias block, printing the weighted contribution of each device.
+     - Filter of 10 Mohm of rhigh with 10 pF (R C^2 = 1e-15 ohm F^2), bypassed at power-up. A MOS pseudo-resistor was tried first and dropped, because the input pair's gate current pulled VREF away through it (``doc/failures.rst``).
+     - ``noise`` with the transistor bias block, printing the weighted contribution of each device. The filter's resistors are not among the largest contributors at tt. Still open: enc_2us is 306 to 467 e- (``signoff/pending``).
    * - 7
      - The time-constant spread left out rhigh's temperature coefficient, so the peak counts sampled before the slowest peak or on the falling overshoot.
      - moderate
@@ -69,7 +69,7 @@ First review of the plan
      - rhigh mismatch in the four-resistor difference amplifier multiplies the difference between the buffers' rest level and VOREF.
      - moderate
      - VOREF near the buffers' rest level, four large resistors.
-     - ``offset``, 30 fixed-seed samples.
+     - ``offset``, 30 fixed-seed samples. Still open: 6.65 mV against 5, and the contributors are not split out yet (``signoff/pending``).
 
 Second review of the plan
 -------------------------

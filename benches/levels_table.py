@@ -1,0 +1,87 @@
+"""Tabulate the levels bench over corners and crossings as reStructuredText.
+
+Reads the run.log that `signoff sim ... levels` leaves for each case and writes
+one column per case. A case without its log, or a level missing or garbled in
+a log, stops the table with an error: no cell is left blank.
+"""
+import argparse
+import glob
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, read_figures, single  # noqa: E402
+
+# Level names in the order of the signal path, with what each one is.
+LEVELS = [
+    ("vref_v", "VREF, preamp reference after its filter"),
+    ("vrefb_v", "VREFB, buffered reference for the VWEAK replica"),
+    ("vx_v", "VX, gain-stage reference"),
+    ("vshape_v", "VSHAPE, shaper rest level"),
+    ("voref_v", "VOREF, output reference"),
+    ("vweak_v", "VWEAK, feedback gate between events"),
+    ("preamp_in_v", "preamp input IN"),
+    ("preamp_out_v", "preamp output"),
+    ("gain_out_v", "gain-stage output"),
+    ("shaper_mid_v", "shaper, first biquad"),
+    ("shaper_out_v", "shaper output"),
+    ("follower_v", "peak-detector follower"),
+    ("held_v", "held sample"),
+    ("base_v", "baseline sample"),
+    ("out_v", "OUT"),
+    ("outref_v", "OUTREF"),
+    ("preamp_tail_v", "preamp tail, headroom to VDD"),
+    ("preamp_fold_a_v", "preamp folding sink A"),
+    ("preamp_fold_b_v", "preamp folding sink B"),
+    ("gain_tail_v", "gain-stage tail, headroom to VDD"),
+    ("shaper_low_tail_v", "shaper first OTA tail"),
+    ("shaper_high_tail_v", "shaper second OTA tail"),
+    ("diffamp_tail_v", "difference-amplifier tail"),
+    ("outref_tail_v", "OUTREF buffer tail"),
+]
+
+
+def read_case(folder):
+    logs = glob.glob(os.path.join(folder, "spec", "levels", "*", "run.log"))
+    if len(logs) != 1:
+        raise MeasureError(f"expected one levels run.log under {folder}, found {len(logs)}")
+    values = {}
+    for name, _ in LEVELS:
+        values[name] = single(read_figures(logs[0], name), name)
+    return values
+
+
+def table(cases):
+    """cases: list of (heading, values). Returns the list-table as text."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    lines.append("   * - Level (V)")
+    for heading, _ in cases:
+        lines.append(f"     - {heading}")
+    for name, about in LEVELS:
+        lines.append(f"   * - {about}")
+        for _, values in cases:
+            lines.append(f"     - {values[name]:.3f}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cases", nargs="+", help="HEADING=FOLDER, one per corner or crossing")
+    args = parser.parse_args(argv)
+    try:
+        cases = []
+        for case in args.cases:
+            heading, sep, folder = case.partition("=")
+            if not sep or not heading or not folder:
+                raise MeasureError(f"case {case!r} is not HEADING=FOLDER")
+            print(f"levels_table: reading {heading} from {folder}", file=sys.stderr)
+            cases.append((heading, read_case(folder)))
+        sys.stdout.write(table(cases))
+    except MeasureError as error:
+        print(f"levels_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
