@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed twice before and during the first transistor cut. Each finding below has a failing case, a severity, the fix taken (or the reason for none) and the bench or run that covers it. Bench names are those of ``signoff/channel.toml``, and ``channel:...`` keys are rows of ``signoff/pending``.
+The plan of the channel was reviewed twice before and during the first transistor cut. Figures are from the schematic netlists, in the ``signoff run`` of 2026-12-22 whose results the README lists. Each finding below has a failing case, a severity, the fix taken (or the reason for none) and the bench or run that covers it. Bench names are those of ``signoff/channel.toml``, and ``channel:...`` keys are rows of ``signoff/pending``.
 
 First review of the plan
 ------------------------
@@ -102,7 +102,7 @@ Second review of the plan
      - A hit just before READY is neither converted nor reset, and a second hit then freezes on a rising baseline with VALID high.
      - moderate
      - A synchronised outside-armed strobe seen in armed drops READY and purges, so no event started meanwhile reaches VALID.
-     - The sweep of STROBE across the READY edge belongs to the logic bench, which is not built yet (``logic_bench`` in pending).
+     - A single Icarus run of the sequencer alone, with a 20 ns strobe 10 ns before the clock edge that ends recover on the 2 us range and a second one 1 us later, gave READY high for two cycles, a purge and no VALID, and the next clean hit gave VALID. That run is not kept. The sweep of STROBE across the READY edge belongs to the logic bench, which is not built yet (``logic_bench`` in pending).
    * - 5
      - The allowed delay from charge to STROBE was not stated, though the 0.5 us gain falls when the strobe comes late.
      - moderate

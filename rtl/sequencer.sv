@@ -193,13 +193,14 @@ module sequencer #(
             count       <= count_next;
             pileup      <= pileup_next;
             forced      <= forced_next;
-            hold        <= state_next inside {S_SETTLE, S_VALID};
-            reset       <= state_next inside {S_POWER, S_SETTLE, S_VALID, S_CLEAR, S_PURGE};
-            clear       <= state_next inside {S_POWER, S_CLEAR};
+            hold        <= state_next == S_SETTLE || state_next == S_VALID;
+            reset       <= state_next == S_POWER || state_next == S_SETTLE || state_next == S_VALID
+                           || state_next == S_CLEAR || state_next == S_PURGE;
+            clear       <= state_next == S_POWER || state_next == S_CLEAR;
             bypass      <= state_next == S_POWER;
             valid       <= state_next == S_VALID && !pileup_next;
             ready       <= state_next == S_ARMED;
-            clear_latch <= state_next inside {S_POWER, S_CLEAR};
+            clear_latch <= state_next == S_POWER || state_next == S_CLEAR;
         end
 
     assign freeze = freeze_latch;
