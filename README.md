@@ -20,7 +20,7 @@ This is the first transistor cut of every block. Each block is a hand-written SP
 
 ## Results
 
-Figures of the schematic netlists in `circuits/`, from `signoff run signoff/channel.toml` on 2026-12-22 (all rows, 8 jobs on 8 cores, 23.6 min wall). Nothing here comes from an extracted layout or from a model. Where a bench prints one value per case (loops, modes, ripple phases, events), the range is given. The run's verdict is SIGNOFF OPEN, because every row that fails is listed in `signoff/pending`.
+Figures of the schematic netlists in `circuits/`, from `signoff run signoff/channel.toml` on 2026-12-22 (all rows, 8 jobs on 8 cores, 23.6 min wall). `bash .ci/run` on a fresh clone with an empty HOME gave the same figures and SIGNOFF OPEN in 24.5 min wall and 141 min CPU. Nothing here comes from an extracted layout or from a model. Where a bench prints one value per case (loops, modes, ripple phases, events), the range is given. The run's verdict is SIGNOFF OPEN, because every row that fails is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 | --- | --- | --- | --- | --- | --- |
