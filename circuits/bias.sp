@@ -35,7 +35,7 @@ XMP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends bias_inverter
 
-* VREF filter, pseudo-resistor and bypass
+* VREF filter and bypass
 .subckt bias_filter VIN VOUT BYPASS VDD VSS
 * 10 Mohm in ten segments
 * A pseudo-resistor can't carry the preamp input's gate current (15 pA at tt,
@@ -58,7 +58,7 @@ XINV1 BYPASS bypass_n VDD VSS bias_inverter
 XINV2 bypass_n bypass_d VDD VSS bias_inverter
 * narrow switch keeps the release injection under 0.2 mV on the filter
 XMBYP VIN bypass_d bypass_s VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* 60 kohm in series isolates the buffer from the 2 pF above 1.3 MHz, so its phase margin holds in bypass
+* 60 kohm in series isolates the buffer from the 10 pF above 270 kHz, so its phase margin holds in bypass
 XRBYP bypass_s VOUT VSS rhigh w=0.5u l=20u
 .ends bias_filter
 

@@ -15,7 +15,7 @@ XMB3 vcn vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=2
 * long diode puts the folding nodes near 0.2 V
 XMNCB vcn vcn VSS VSS sg13_lv_nmos w=1u l=3u ng=1
 
-* tail, 50 uA, wide for 0.2 V of headroom at slow_cold
+* tail, 60 uA, wide for 0.2 V of headroom at slow_cold
 XMT tail vbp VDD VDD sg13_lv_pmos w=100u l=1u ng=50
 
 * Keep the input gate short and small, because its tunnelling current flows into IN

@@ -19,7 +19,7 @@ First review of the plan
      - At slow_cold, levels made as a beta-multiplier current times rhigh drift with temperature and resistor corner, so the shaper rests on its OTAs' floor and the follower's sink leaves saturation.
      - serious
      - Level current PTAT plus CTAT. VSHAPE comes from an NMOS replica of the follower and its sink, and VX is derived from it so that the gain stage rests at VSHAPE.
-     - ``levels`` at the three corners and the crossings (table in ``doc/levels.rst``), ``linearity_500ns`` and ``linearity_2us`` at slow_cold. Still open: VREF spans 0.324 to 0.390 V over the corners and crossings, and gain_500ns and inl_2us fail at slow_cold (``signoff/pending``).
+     - ``levels`` at the three corners and the crossings (table in ``doc/levels.rst``), ``linearity_500ns`` and ``linearity_2us`` at slow_cold. Still open: VREF spans 0.324 to 0.390 V over the corners and crossings (``make levels`` on 2026-12-22, schematic), and gain_500ns and inl_2us fail at slow_cold (``signoff/pending``).
    * - 2
      - VX and VREF with hundreds of kilohms of source resistance carry the gain-stage divider current and the replica current, so the gain stage rests low and its DC gain falls to about 2.
      - serious
@@ -44,7 +44,7 @@ First review of the plan
      - VREF is the preamp's non-inverting input, so its filter's kT/C enters times CT. With 5 pF and 1 Mohm that alone is about 250 e-.
      - serious
      - Filter of 10 Mohm of rhigh with 10 pF (R C^2 = 1e-15 ohm F^2), bypassed at power-up. A MOS pseudo-resistor was tried first and dropped, because the input pair's gate current pulled VREF away through it (``doc/failures.rst``).
-     - ``noise`` with the transistor bias block, printing the weighted contribution of each device. The filter's resistors are not among the largest contributors at tt. Still open: enc_2us is 306 to 467 e- (``signoff/pending``).
+     - ``noise`` with the transistor bias block, printing the weighted contribution of each device. The filter's resistors are not among the largest contributors at tt. Still open: enc_2us, an estimate from .noise, is 306 to 467 e- (``signoff/pending``).
    * - 7
      - The time-constant spread left out rhigh's temperature coefficient, so the peak counts sampled before the slowest peak or on the falling overshoot.
      - moderate

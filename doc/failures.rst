@@ -47,3 +47,13 @@ Noise bench gave no value
 -------------------------
 
 The enc_2us row errored at every corner in CI, because ngspice aborted the noise analysis ("no such plot named noise1"). Its input source was the harness's leakage source, which has no AC value. The bench now has its own input source with AC 1 and no DC value, since the figure is weighted from the output noise alone. The first run of the fixed bench gave 390 e- at tt (``signoff sim signoff/channel.toml noise --corner tt``), and the row stays open.
+
+Sequencer refused by Icarus
+---------------------------
+
+Icarus 13 stopped on the ``inside`` operator in the sequencer's output decodes ("sorry: inside expressions not supported yet"), so the reset test in Icarus could not have compiled it. The decodes are now plain comparisons, and the separate ``clear_latch`` register, which always equalled ``clear``, is gone. The event bench gives the same figures at tt (``make event``).
+
+Start-up figure from a failed measure
+-------------------------------------
+
+The startup bench clamps a settling time before the end of the supply ramp to 0 us. A failed measure keeps the value of the line before it, so a failed measure would have passed as 0 us too. Each measure now starts from 1 s, so a failure fails the row. The bias lines settle 7.3 to 7.6 us into the 10 us ramp at tt (``signoff sim signoff/channel.toml startup --corner tt``).

@@ -40,7 +40,6 @@ module sequencer #(
     logic [COUNT_BITS-1:0] count, count_next;
     logic                  pileup, pileup_next;
     logic                  forced, forced_next;
-    logic                  clear_latch;
 
     // Synchronise reset release
     logic [1:0] reset_sync;
@@ -59,8 +58,8 @@ module sequencer #(
     logic freeze_latch;
     logic extra_toggle;
 
-    always_ff @(posedge strobe or posedge clear_latch)
-        if (clear_latch)    freeze_latch <= 1'b0;
+    always_ff @(posedge strobe or posedge clear)
+        if (clear)          freeze_latch <= 1'b0;
         else if (ready)     freeze_latch <= 1'b1;
 
     always_ff @(posedge strobe or negedge rst_sync_n)
@@ -187,7 +186,6 @@ module sequencer #(
             bypass      <= 1'b1;
             valid       <= 1'b0;
             ready       <= 1'b0;
-            clear_latch <= 1'b1;
         end else begin
             state       <= state_next;
             count       <= count_next;
@@ -200,7 +198,6 @@ module sequencer #(
             bypass      <= state_next == S_POWER;
             valid       <= state_next == S_VALID && !pileup_next;
             ready       <= state_next == S_ARMED;
-            clear_latch <= state_next == S_POWER || state_next == S_CLEAR;
         end
 
     assign freeze = freeze_latch;

@@ -48,7 +48,7 @@ Figures of the schematic netlists in `circuits/`, from `signoff run signoff/chan
 | strobe_window (mV/fC) | 170 to 230 | 186 to 187 | 164 to 171 | 197 to 198 | fails at slow_cold |
 | vref_release (mV) | 1 | 0.035 | 0.001 | 0.037 | met |
 
-The model rows, the logic bench, the reset test and the flow are not built yet. The last four rows are the project's own, in `signoff/channel.toml`. The startup bench reports 0 us because every bias line is within 5% of its final current before the 10 us supply ramp ends (7.3 to 7.6 us into the ramp at tt). The levels of every node at the three corners and four crossings are in `doc/levels.rst`.
+enc_2us is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench weights the shaper's output noise by the difference of the freeze and hold samples and divides by the signal per charge between them. The model rows, the logic bench, the reset test and the flow are not built yet. The last four rows are the project's own, in `signoff/channel.toml`. The startup bench reports 0 us because every bias line is within 5% of its final current before the 10 us supply ramp ends (7.3 to 7.6 us into the ramp at tt). The levels of every node at the three corners and four crossings are in `doc/levels.rst`.
 
 ## Getting started
 
@@ -72,7 +72,7 @@ make event
 
 | Port | Direction | Level | Use |
 | --- | --- | --- | --- |
-| IN | analog in | VREF (0.35 V at tt) | detector pad, 1 pF to ground, leakage up to 0.5 pA out of the pin |
+| IN | analog in | VREF (0.351 V at tt, levels bench, schematic) | detector pad, 1 pF to ground, leakage up to 0.5 pA out of the pin |
 | OUT, OUTREF | analog out | OUTREF + 200 mV/fC | the held level is V(OUT) - V(OUTREF), valid while VALID is high |
 | IREF | current in | 1 uA into the pin | sets VWEAK, the leakage capacity of the feedback gate |
 | RANGE | logic in | 0: 0.5 us, 1: 2 us | static between events |
