@@ -3,7 +3,7 @@
 BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim event levels test unit signoff clean
+.PHONY: all cosim event levels crossings test unit signoff clean
 
 all: cosim
 
@@ -20,20 +20,31 @@ $(BUILD)/sequencer_cosim.so: rtl/sequencer_cosim.v rtl/sequencer.sv
 event: cosim
 	signoff sim signoff/channel.toml event --corner tt
 
-# Levels at the three corners and four crossings, tabulated in doc/levels.rst
-LEVEL_CASES := tt:tt: slow_cold:slow_cold: fast_hot:fast_hot: \
-	slow_cold_1v32:slow_cold:vdd=1.32 fast_hot_1v08:fast_hot:vdd=1.08 \
-	slow_hot:slow_cold:temp=60 fast_cold:fast_hot:temp=-20
+# Crossings of the specification's ranges, configured in crossings/
+CORNERS   := tt slow_cold fast_hot
+CROSSINGS := slow_cold_1v32 fast_hot_1v08 slow_hot fast_cold slow_fast_passives fast_slow_passives
+CROSSING_BENCHES := levels stability_preamp preamp_cdet stability_gain stability_shaper \
+	stability_diffamp stability_bias startup strobe_window
 
+# Levels at the three corners and the crossings, tabulated in doc/levels.rst
 levels: cosim
-	@set -e; args=""; for case in $(LEVEL_CASES); do \
-		name=$${case%%:*}; rest=$${case#*:}; corner=$${rest%%:*}; at=$${rest#*:}; \
-		signoff sim signoff/channel.toml levels --corner $$corner $${at:+--at $$at} \
-			-j 1 --out $(BUILD)/levels/$$name; \
-		args="$$args $$name=$(BUILD)/levels/$$name"; \
+	@set -e; args=""; for case in $(CORNERS) $(CROSSINGS); do \
+		signoff sim crossings/crossings.toml levels --corner $$case -j 1 --out $(BUILD)/levels/$$case; \
+		args="$$args $$case=$(BUILD)/levels/$$case"; \
 	done; \
 	{ cat doc/levels.head; python3 benches/levels_table.py $$args ; } > $(BUILD)/levels.rst
 	mv $(BUILD)/levels.rst doc/levels.rst
+
+# Each block's shortest bench at the crossings, tabulated in doc/crossings.rst
+# A failed run is kept in the table as a row that was not run, and fails the target.
+crossings: cosim
+	@status=0; args=""; for case in $(CROSSINGS); do \
+		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$case -j 2 \
+			--out $(BUILD)/crossings/$$case || status=1; \
+		args="$$args $$case=$(BUILD)/crossings/$$case"; \
+	done; \
+	{ cat doc/crossings.head; python3 benches/crossings_table.py $$args ; } > $(BUILD)/crossings.rst || exit 1; \
+	mv $(BUILD)/crossings.rst doc/crossings.rst; exit $$status
 
 # Test the measurements, then sign off every configuration
 test: unit signoff

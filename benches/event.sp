@@ -53,6 +53,26 @@ echo "gain_mv_per_fc = $&gain1"
 echo "gain_mv_per_fc = $&gain2"
 echo "gain_mv_per_fc = $&gain3"
 
+* Change of the held level over VALID, 10 ns in from each edge
+meas tran valid_rise1 when v(VALID)=$&half rise=1
+meas tran valid_rise2 when v(VALID)=$&half rise=2
+meas tran valid_rise3 when v(VALID)=$&half rise=3
+let start1 = valid_rise1 + 10n
+let start2 = valid_rise2 + 10n
+let start3 = valid_rise3 + 10n
+let stop1 = valid_fall1 - 10n
+let stop2 = valid_fall2 - 10n
+let stop3 = valid_fall3 - 10n
+meas tran span1 pp vdiff from=$&start1 to=$&stop1
+meas tran span2 pp vdiff from=$&start2 to=$&stop2
+meas tran span3 pp vdiff from=$&start3 to=$&stop3
+let change1_mv = span1 * 1e3
+let change2_mv = span2 * 1e3
+let change3_mv = span3 * 1e3
+echo "valid_change_mv = $&change1_mv"
+echo "valid_change_mv = $&change2_mv"
+echo "valid_change_mv = $&change3_mv"
+
 * Held levels in millivolts
 let held1_mv = held1 * 1e3
 let held2_mv = held2 * 1e3

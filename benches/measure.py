@@ -117,7 +117,7 @@ def ripple_deviation(clean, ripple, threshold, gain_mv_per_fc):
         inside = (ripple_time >= start + VALID_GUARD_S) & (ripple_time <= stop - VALID_GUARD_S)
         if not np.any(inside):
             raise MeasureError(f"no samples inside VALID at {start:.4g} s")
-        # Align each event on its VALID rise, so the ripple-free events may be packed closer.
+        # Align each event on its VALID rise
         reference = np.interp(ripple_time[inside] - start + clean_start, clean_time, clean_out)
         deviation_mv = 1e3 * np.max(np.abs(ripple_out[inside] - reference))
         shifts.append(deviation_mv / gain_mv_per_fc * 1e-15 / ELECTRON_C)
@@ -185,23 +185,56 @@ def read_raw(path):
     return {name: table[:, k] for k, name in enumerate(names)}
 
 
+def device_totals(plot):
+    """Names of the per-device noise totals, without the parts that ngspice lists beside them."""
+    names = {name[len("onoise_"):] for name in plot
+             if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = []
+    for name in sorted(names):
+        # A part is its device's name with a suffix (_flicker, _idid, _body ...).
+        stem = name
+        while "_" in stem:
+            stem = stem.rsplit("_", 1)[0]
+            if stem in names:
+                break
+        else:
+            totals.append(name)
+    return totals
+
+
+def block_of(device):
+    """Channel block of a noise source: n.xdut.xpre.xcore.xm1.nsg13_lv_pmos is in pre."""
+    parts = device.split(".")
+    if len(parts) > 3 and parts[1] == "xdut":
+        return parts[2][1:] if parts[2].startswith("x") else parts[2]
+    return "bench"
+
+
+SUM_TOLERANCE = 0.02
+
+
 def noise_contributions(plot, interval, held_v_per_fc):
-    """Weighted noise of every device in electrons, largest first, and the total."""
+    """Weighted noise in electrons: the total, each block's share and each device, largest first."""
     if "frequency" not in plot or "onoise_spectrum" not in plot:
         raise MeasureError("noise plot lacks frequency or onoise_spectrum")
     frequency = plot["frequency"]
     total = enc_electrons(frequency, plot["onoise_spectrum"], interval, held_v_per_fc)
-    devices = {}
-    for name, density in plot.items():
-        # Per-device totals only; their thermal, shot and 1/f parts are summed in them.
-        if not name.startswith("onoise_") or name == "onoise_spectrum":
-            continue
-        device = name[len("onoise_"):]
-        if any(device.endswith(part) for part in ("_thermal", "_1overf", "_shot", "_flicker")):
-            continue
-        devices[device] = enc_electrons(frequency, density, interval, held_v_per_fc)
+    devices = {device: enc_electrons(frequency, plot["onoise_" + device], interval, held_v_per_fc)
+               for device in device_totals(plot)}
+    if not devices:
+        raise MeasureError("noise plot lists no device")
+    squares = {}
+    for device, electrons in devices.items():
+        block = block_of(device)
+        squares[block] = squares.get(block, 0.0) + electrons ** 2
+    # Device totals add in power to the total; a part counted twice would not.
+    summed = math.sqrt(sum(squares.values()))
+    if abs(summed - total) > SUM_TOLERANCE * total:
+        raise MeasureError(f"device totals add up to {summed:.2f} e-, not the total {total:.2f} e-")
+    blocks = sorted(((block, math.sqrt(value)) for block, value in squares.items()),
+                    key=lambda item: item[1], reverse=True)
     ranked = sorted(devices.items(), key=lambda item: item[1], reverse=True)
-    return total, ranked
+    return total, blocks, ranked
 
 
 def single(values, name):
@@ -240,9 +273,12 @@ def main(argv=None):
             interval = single(read_figures(log, "sample_interval_s"), "sample_interval_s")
             held = single(read_figures(log, "shaper_v_per_fc"), "shaper_v_per_fc")
             plot = read_raw(os.path.join(args.dir, "noise.raw"))
-            total, ranked = noise_contributions(plot, interval, held)
-            for device, electrons in ranked[:12]:
-                print(f"measure: {device:48s} {electrons:8.2f} e-")
+            total, blocks, ranked = noise_contributions(plot, interval, held)
+            for block, electrons in blocks:
+                print(f"measure: block {block:42s} {electrons:8.2f} e-")
+                for device, share in ranked:
+                    if block_of(device) == block and share >= 0.2 * electrons:
+                        print(f"measure:   {device:46s} {share:8.2f} e-")
             print(f"enc_e = {total:.2f}")
 
     except MeasureError as error:

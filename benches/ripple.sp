@@ -3,31 +3,22 @@
 .param cdet=1p ileak=0.5p
 .param rip_sine=0 rip_square=0 rip_phase=0 rip_square_delay=0
 .param supply_start=1 supply_ramp=1u
-.param clean=1
 
 * Reset release and range
 Vrst rst_src 0 PWL(0 0 200n 0 203n {vdd})
 Vrange range_src 0 {vdd}
 
-* Hits without ripple
-* Each strobe is 1/6 of the clock period later than the one before, and the
-* ripple-free twins keep the same clock phase.
-Xclean1 IN STROBE hit q={0.67f*clean} t0=7.5000u strobe_width=20n strobe={clean}
-Xclean2 IN STROBE hit q={0.67f*clean} t0=16.2083u strobe_width=20n strobe={clean}
-Xclean3 IN STROBE hit q={0.67f*clean} t0=24.9167u strobe_width=20n strobe={clean}
-Xclean4 IN STROBE hit q={0.67f*clean} t0=33.6250u strobe_width=20n strobe={clean}
-Xclean5 IN STROBE hit q={0.67f*clean} t0=42.3333u strobe_width=20n strobe={clean}
-Xclean6 IN STROBE hit q={0.67f*clean} t0=51.0417u strobe_width=20n strobe={clean}
-
-* Hits with ripple
+* Hits
 * At 270, 301, 0, 90, 121 and 180 degrees of the 100 kHz sine. At 121 and
-* 301 degrees its zero crossing falls midway between freeze and hold.
-Xripple1 IN STROBE hit q={0.67f*(1-clean)} t0=7.5000u strobe_width=20n strobe={1-clean}
-Xripple2 IN STROBE hit q={0.67f*(1-clean)} t0=18.3694u strobe_width=20n strobe={1-clean}
-Xripple3 IN STROBE hit q={0.67f*(1-clean)} t0=30.0167u strobe_width=20n strobe={1-clean}
-Xripple4 IN STROBE hit q={0.67f*(1-clean)} t0=42.5250u strobe_width=20n strobe={1-clean}
-Xripple5 IN STROBE hit q={0.67f*(1-clean)} t0=53.3944u strobe_width=20n strobe={1-clean}
-Xripple6 IN STROBE hit q={0.67f*(1-clean)} t0=65.0417u strobe_width=20n strobe={1-clean}
+* 301 degrees its zero crossing falls midway between freeze and hold. Each
+* strobe is 1/6 of the clock period later than the one before. The run
+* without ripple has the same hits at the same times.
+Xhit1 IN STROBE hit q=0.67f t0=7.5000u strobe_width=20n
+Xhit2 IN STROBE hit q=0.67f t0=18.3694u strobe_width=20n
+Xhit3 IN STROBE hit q=0.67f t0=30.0167u strobe_width=20n
+Xhit4 IN STROBE hit q=0.67f t0=42.5250u strobe_width=20n
+Xhit5 IN STROBE hit q=0.67f t0=53.3944u strobe_width=20n
+Xhit6 IN STROBE hit q=0.67f t0=65.0417u strobe_width=20n
 
 .include harness.sp
 .include ../circuits/channel.sp
@@ -37,7 +28,7 @@ set num_threads=1
 save v(OUT) v(OUTREF) v(VALID) v(VDD)
 
 * Run without ripple
-tran 5n 54.99u
+tran 5n 68.99u
 let vdiff = v(OUT) - v(OUTREF)
 let valid = v(VALID)
 let vdd_mean = mean(v(VDD))
@@ -51,7 +42,6 @@ echo "clean_gain_mv_per_fc = $&clean_gain"
 wrdata clean.txt vdiff valid
 
 * Run with 10 mV of sine and 10 mV of square
-alterparam clean=0
 alterparam rip_sine=10m
 alterparam rip_square=10m
 reset

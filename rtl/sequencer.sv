@@ -96,7 +96,9 @@ module sequencer #(
         state_next  = state;
         count_next  = (count == '0) ? '0 : count - 1'b1;
         pileup_next = pileup;
-        forced_next = forced | (extra_seen && state != S_ARMED);
+        // The reset that starts at hold removes the charge of a strobe seen
+        // during the peak count, so only later strobes force a purge.
+        forced_next = forced | (extra_seen && state != S_ARMED && state != S_PEAK);
 
         case (state)
             S_POWER:

@@ -214,9 +214,10 @@ def noise_plot(first, second):
     frequency = np.linspace(0, 1e8, 20001)
     return {
         "frequency": frequency,
-        "onoise_first": np.full_like(frequency, first),
-        "onoise_first_thermal": np.full_like(frequency, first),
-        "onoise_second": np.full_like(frequency, second),
+        "onoise_n.xdut.xpre.xm1.nsg13_lv_pmos": np.full_like(frequency, first),
+        "onoise_n.xdut.xpre.xm1.nsg13_lv_pmos_flicker": np.full_like(frequency, first),
+        "onoise_n.xdut.xbias.xr1.nr1": np.full_like(frequency, second),
+        "onoise_n.xdut.xbias.xr1.nr1_body": np.full_like(frequency, second),
         "onoise_spectrum": np.full_like(frequency, math.hypot(first, second)),
     }
 
@@ -231,10 +232,29 @@ def test_raw_round_trip(tmp_path):
 
 def test_contributions_ranked_either_order():
     for first, second in ((3e-9, 4e-9), (4e-9, 3e-9)):
-        total, ranked = measure.noise_contributions(noise_plot(first, second), 1e-6, 0.2)
-        assert [name for name, _ in ranked] == (["second", "first"] if second > first else ["first", "second"])
+        total, blocks, ranked = measure.noise_contributions(noise_plot(first, second), 1e-6, 0.2)
+        expected = ["bias", "pre"] if second > first else ["pre", "bias"]
+        assert [block for block, _ in blocks] == expected
         assert ranked[0][1] == pytest.approx(ranked[1][1] * 4 / 3, rel=1e-6)
         assert total == pytest.approx(math.hypot(ranked[0][1], ranked[1][1]), rel=1e-6)
+
+
+def test_contributions_leave_out_parts():
+    total, blocks, ranked = measure.noise_contributions(noise_plot(3e-9, 4e-9), 1e-6, 0.2)
+    assert sorted(name for name, _ in ranked) == ["n.xdut.xbias.xr1.nr1", "n.xdut.xpre.xm1.nsg13_lv_pmos"]
+    assert dict(blocks)["pre"] == pytest.approx(total * 3 / 5, rel=1e-6)
+
+
+def test_contributions_that_do_not_add_up_fail():
+    plot = noise_plot(3e-9, 4e-9)
+    plot["onoise_spectrum"] = plot["onoise_spectrum"] * 2
+    with pytest.raises(measure.MeasureError):
+        measure.noise_contributions(plot, 1e-6, 0.2)
+
+
+def test_block_of_device():
+    assert measure.block_of("n.xdut.xpre.xcore.xm1.nsg13_lv_pmos") == "pre"
+    assert measure.block_of("n.rshot") == "bench"
 
 
 def test_raw_truncated_fails(tmp_path):

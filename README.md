@@ -97,7 +97,15 @@ The rising STROBE edge sets the freeze latch at once while READY is high, and it
 | clear | 2 | 2 | reset, clear | recover |
 | recover | 24 | 90 | | armed |
 
-Every other STROBE edge toggles a flop clocked by STROBE itself, so a strobe of 20 ns between clock edges is never lost. A strobe between freeze and hold marks a pile-up, and VALID stays low for that event. A strobe during valid, clear or recover forces a purge (12 cycles of preamplifier reset, then clear and recover) when recover ends. A strobe from the last cycles of recover that is only seen once the channel is armed drops READY and purges at once.
+Every other STROBE edge toggles a flop clocked by STROBE itself, so a strobe of 20 ns between clock edges is never lost. Its synchronised copy is seen two to three cycles after the edge. A strobe seen during the peak count marks a pile-up: VALID stays low for that event, and the preamplifier reset that starts at hold removes the second charge, because it lasts 14 cycles (five reset time constants at slow_cold). A strobe seen in settle also marks a pile-up, since it may stem from a hit in the last cycles of the peak count. A strobe seen from settle to the end of recover forces a purge (12 cycles of preamplifier reset, then clear and recover) when recover ends, because too little of the reset is left after its charge. A strobe from the last cycles of recover that is only seen once the channel is armed drops READY and purges at once.
+
+Dead time, from the STROBE edge to READY, counted in 50 ns cycles with two to three cycles of synchroniser latency:
+
+| Case | 0.5 us | 2 us |
+| --- | --- | --- |
+| single event | 64 to 65 cycles (3.2 us) | 169 to 170 cycles (8.5 us) |
+| pile-up seen in the peak count | as a single event | as a single event |
+| strobe seen from settle to recover | plus 38 cycles (1.9 us) | plus 104 cycles (5.2 us) |
 
 ## Verification
 
