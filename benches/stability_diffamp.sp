@@ -16,7 +16,7 @@ Rref VDD IREF 100Meg
 Xbias IREF LOW VREF VREFB VX VOREF IWEAK IBPRE IBGAIN IBSHAPER IBPEAK IBDIFF VDD VSS bias
 Vshaped SHAPED VSS 0.65
 Xpeak SHAPED HELD BASE LOW LOW LOW IBPEAK VDD VSS peakdet
-Xcore HELD BASE OUT OUTREF VOREF IBDIFF FBX FBD OUTREF VDD VSS diffamp_core
+Xcore HELD BASE OUT OUTREF IBDIFF FBX FBD REFFB REFFB VDD VSS diffamp_core
 Cout OUT VSS 2p
 Coutref OUTREF VSS 2p
 Cpre IBPRE VSS 10f
@@ -31,9 +31,9 @@ Rref VDD IREF 100Meg
 Xbias IREF LOW VREF VREFB VX VOREF IWEAK IBPRE IBGAIN IBSHAPER IBPEAK IBDIFF VDD VSS bias
 Vshaped SHAPED VSS 0.65
 Xpeak SHAPED HELD BASE LOW LOW LOW IBPEAK VDD VSS peakdet
-Xcore HELD BASE OUT FBD VOREF IBDIFF NEG NEG FBX VDD VSS diffamp_core
+Xcore HELD BASE OUT OUTREF IBDIFF NEG NEG FBX FBD VDD VSS diffamp_core
 Cout OUT VSS 2p
-Coutref FBD VSS 2p
+Coutref OUTREF VSS 2p
 Cpre IBPRE VSS 10f
 Cgain IBGAIN VSS 10f
 Cshaper IBSHAPER VSS 10f

@@ -20,32 +20,51 @@ XMsrc OUT PBIAS VDD VDD sg13_lv_pmos w=10u l=1u ng=2 $ 5 uA source, 6 kohm out a
 XMfol VSS IN OUT OUT sg13_lv_pmos w=32u l=1u ng=8 $ bulk on source, weak inversion for 7 kohm out, 32 um2 for 1 mV offset sigma
 .ends peakdet_buffer
 
+* clear switch with a dummy on each side
+* The dummies keep the two capacitors' gate coupling to the control lines equal.
+.subckt peakdet_clear A B ON OFF VSS
+XMS A ON B VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ same as the sampling switches
+XMDa A OFF A VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 $ half-size dummy
+XMDb B OFF B VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 $ half-size dummy
+.ends peakdet_clear
+
 .subckt peakdet IN HELD BASE FREEZE HOLD CLEAR IBIAS VDD VSS
 
 * bias
-XMref IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ 2 uA reference diode
-XMpcopy PBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ 2 uA into the PMOS diode
+XMref IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ 2 uA reference diode, same length as the sink
+XMpcopy PBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ 2 uA into the PMOS diode
 XMpdiode PBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ PMOS reference, 2 uA
 
 * low-pass in front of the follower
-* Two 60 kohm and 1 pF sections put the poles near 2.7 MHz. The 20 MHz supply
-* residue of the shaper is cut by 50 there.
-XRa IN LP1 VSS rhigh w=1u l=40u $ 60 kohm
+* Three 40 kohm and 1 pF sections cut the shaper's 20 MHz supply residue by
+* about 130 for the same 120 ns of delay as two sections at 2.7 MHz.
+XRa IN LP1 VSS rhigh w=1u l=26.5u $ 40 kohm
 XCa LP1 VSS cap_cmim w=26u l=26u $ 1 pF
-XRb LP1 LP2 VSS rhigh w=1u l=40u $ 60 kohm
+XRb LP1 LP2 VSS rhigh w=1u l=26.5u $ 40 kohm
 XCb LP2 VSS cap_cmim w=26u l=26u $ 1 pF
+XRc LP2 LP3 VSS rhigh w=1u l=26.5u $ 40 kohm
+XCc LP3 VSS cap_cmim w=26u l=26u $ 1 pF
 
 * NMOS follower and sink
-XMfol VDD LP2 FOL VSS sg13_lv_nmos w=1.5u l=1u ng=1 $ bulk at VSS, 0.17 V below a 0.65 V input at 10 uA
-XMsink FOL IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=2 $ 10 uA, 5x reference, in saturation above 0.1 V
+* The follower sits in an isolated p-well tied to its source, which removes the
+* body effect. Tie the isolating n-well and buried layer to FOL as well, not to
+* VDD, because their junction would otherwise couple VDD onto FOL.
+XMfol VFOL LP3 FOL FOL sg13_lv_nmos w=5u l=4u ng=2 $ ten times the bias block's replica at ten times its current
+XRfol VDD VFOL VSS rhigh w=1u l=6.6u $ 10 kohm, 0.1 V drop at 10 uA
+XCfol VFOL VSS cap_cmim w=45u l=45u $ 3 pF, 5 MHz corner for the drain junction's supply path
+XMsink FOL IBIAS VSS VSS sg13_lv_nmos w=20u l=2u ng=4 $ 10 uA, 5x reference, saturated above 0.1 V
 
-* control buffers
-XIfreeze FREEZE FREEZEB VDD VSS peakdet_inverter
-XIfreeze2 FREEZEB FREEZED VDD VSS peakdet_inverter
-XIhold HOLD HOLDB VDD VSS peakdet_inverter
-XIhold2 HOLDB HOLDD VDD VSS peakdet_inverter
-XIclear CLEAR CLEARB VDD VSS peakdet_inverter
-XIclear2 CLEARB CLEARD VDD VSS peakdet_inverter
+* control buffers on a filtered supply
+* The switch gates sit at the buffers' supply while the switches conduct and
+* couple it onto the capacitors, so the buffers draw from an RC filter.
+XRlogic VDD VLOGIC VSS rhigh w=1u l=13.2u $ 20 kohm, no DC current
+XClogic VLOGIC VSS cap_cmim w=37u l=37u $ 2 pF, 4 MHz corner, 1000 times a switch gate
+XIfreeze FREEZE FREEZEB VLOGIC VSS peakdet_inverter
+XIfreeze2 FREEZEB FREEZED VLOGIC VSS peakdet_inverter
+XIhold HOLD HOLDB VLOGIC VSS peakdet_inverter
+XIhold2 HOLDB HOLDD VLOGIC VSS peakdet_inverter
+XIclear CLEAR CLEARB VLOGIC VSS peakdet_inverter
+XIclear2 CLEARB CLEARD VLOGIC VSS peakdet_inverter
 
 * freeze and hold switches and capacitors
 XSfreeze FOL CF FREEZEB FREEZED VSS peakdet_switch
@@ -54,13 +73,16 @@ XShold FOL CH HOLDB HOLDD VSS peakdet_switch
 XShelds CH VSS cap_cmim w=26u l=26u $ 1 pF, matched to the freeze capacitor
 
 * clear switch joins the two capacitors
-XSclear CH CF CLEARD CLEARB VSS peakdet_switch
+XSclear CH CF CLEARD CLEARB VSS peakdet_clear
 
 * buffers
 XBheld CH HELD PBIAS VDD VSS peakdet_buffer
 XBbase CF BASE PBIAS VDD VSS peakdet_buffer
 
 * estimated wire loads
+Cw_lp LP3 VSS 5f
+Cw_vfol VFOL VSS 5f
+Cw_vlogic VLOGIC VSS 5f
 Cw_fol FOL VSS 10f
 Cw_ch CH VSS 3f
 Cw_cf CF VSS 3f
