@@ -41,7 +41,7 @@ Coutref OUTREF 0 2p
 .control
 set num_threads=1
 * R2/R1 of the difference amplifier in circuits/diffamp.sp
-let diff_ratio = 2.8
+let diff_ratio = 2.35
 op
 
 * 2 us range, then 0.5 us
