@@ -40,7 +40,7 @@ Coutref OUTREF 0 2p
 
 .control
 set num_threads=1
-* R2/R1 of the difference amplifier in circuits/diffamp.sp
+* Gain of the difference amplifier, 1 + 2 R2/RG in circuits/diffamp.sp
 let diff_ratio = 2.35
 op
 
