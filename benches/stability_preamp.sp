@@ -70,6 +70,12 @@ repeat 2
     echo "reset at $mode V, Cdet $cdet"
     print crossover_mhz
     print pm_deg
+
+    * open-loop gain while measuring, where the gate sits in weak inversion
+    if $mode = 0
+      meas ac open_loop_db find loop_db at=10
+      print open_loop_db
+    end
     set cdet = 1.5p
   end
   set mode = $supply

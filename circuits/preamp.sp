@@ -3,57 +3,83 @@
 * folded-cascode amplifier core
 .subckt preamp_core INN INP OUT IBIAS VDD VSS
 * bias current in, 2 uA
-XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=2.4u l=2u ng=1
-XMB1 vbp IBIAS VSS VSS sg13_lv_nmos w=2.4u l=2u ng=1
-XMPB vbp vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=2
+XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=16u l=8u ng=2
 
-* cascode gates
-XMB2 vcp IBIAS VSS VSS sg13_lv_nmos w=2.4u l=2u ng=1
-* long diode puts the mirror drain about 0.25 V under VDD
-XMPCB vcp vcp VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1
-XMB3 vcn vbp VDD VDD sg13_lv_pmos w=4u l=1u ng=2
-* long diode puts the folding nodes near 0.2 V
-XMNCB vcn vcn VSS VSS sg13_lv_nmos w=1u l=3u ng=1
+* filter the sink gate line
+* The rhigh with 4 pF puts the corner near 20 kHz, under the shaping band, so
+* the bias block's current noise does not reach the sinks.
+XRN IBIAS vbn VSS rhigh w=0.5u l=680u
+XCN vbn VSS cap_cmim w=51u l=51u
 
-* tail, 60 uA, wide for 0.2 V of headroom at slow_cold
-XMT tail vbp VDD VDD sg13_lv_pmos w=100u l=1u ng=50
+* PMOS bias, 2 uA
+XMB1 vbpd vbn VSS VSS sg13_lv_nmos w=16u l=8u ng=2
+XMPB vbpd vbpd VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 
-* Keep the input gate short and small, because its tunnelling current flows into IN
-* and the feedback gate must carry it. 24 um2 of gate drew 15 pA at tt and 43 pA
-* at fast_hot, more than I0, and pulled the output 40 mV under VREF there.
-XM1 fa INN tail tail sg13_lv_pmos w=16u l=0.18u ng=8
-XM2 fb INP tail tail sg13_lv_pmos w=16u l=0.18u ng=8
+* filter the tail gate line to VDD
+XRP vbpd vbp VSS rhigh w=0.5u l=680u
+XCP vbp VDD cap_cmim w=36u l=36u
 
-* folding sinks, 40 uA each, long for low noise, wide for 0.15 V of headroom
-XMSA fa IBIAS VSS VSS sg13_lv_nmos w=48u l=2u ng=20
-XMSB fb IBIAS VSS VSS sg13_lv_nmos w=48u l=2u ng=20
+* cascode gate, 1 uA into a long diode, folding nodes near 0.2 V
+* Keep the cascode gate off VDD, because the folding nodes follow it and their
+* sinks do not match well enough to cancel it. Long source, 1 pF to VSS.
+XMB3 vcn vbp VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMNCB vcn vcn VSS VSS sg13_lv_nmos w=1u l=7u ng=1
+XCV vcn VSS cap_cmim w=25.6u l=25.6u
 
-* NMOS cascodes, 8 uA each, wide for a low saturation voltage
-XMCA OUT vcn fa VSS sg13_lv_nmos w=32u l=0.5u ng=8
-XMCB db vcn fb VSS sg13_lv_nmos w=32u l=0.5u ng=8
+* tail, 28 uA, wide for 0.1 V of margin at slow_cold, long for VDD rejection
+XMT tail vbp VDD VDD sg13_lv_pmos w=192u l=2u ng=24
 
-* PMOS cascode load, low-voltage cascode mirror
-XMLA pa db VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-XMLB pb db VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-XMLCA OUT vcp pa VDD sg13_lv_pmos w=8u l=0.5u ng=2
-XMLCB db vcp pb VDD sg13_lv_pmos w=8u l=0.5u ng=2
+* Keep the input gate near 6 um2 at L = 0.5 um. At this area a shorter channel
+* needs less source-gate voltage, and the tunnelling current into IN is lower
+* than at L = 1 or 2 um.
+XM1 fa INN tail tail sg13_lv_pmos w=12u l=0.5u ng=3
+XM2 fb INP tail tail sg13_lv_pmos w=12u l=0.5u ng=3
+
+* folding sinks, 17 uA each, long for output resistance and 1/f noise
+XMSA fa vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20
+XMSB fb vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20
+
+* NMOS cascodes, 3 uA each, long for output resistance
+XMCA OUT vcn fa VSS sg13_lv_nmos w=40u l=4u ng=8
+XMCB db vcn fb VSS sg13_lv_nmos w=40u l=4u ng=8
+
+* PMOS load, regulated cascode mirror
+* Each cascode gate is driven by a common-source PMOS that holds its mirror
+* drain one source-gate voltage under VDD. The load current then no longer
+* follows VDD through the PMOS output conductance, which the models read low.
+XMLA pa db VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+XMLB pb db VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+XMLCA OUT ga pa VDD sg13_lv_pmos w=8u l=1u ng=2
+XMLCB db gb pb VDD sg13_lv_pmos w=8u l=1u ng=2
+XMAA ga pa VDD VDD sg13_lv_pmos w=16u l=1u ng=4
+XMAB gb pb VDD VDD sg13_lv_pmos w=16u l=1u ng=4
+XMSGA ga vbn VSS VSS sg13_lv_nmos w=8u l=8u ng=1
+XMSGB gb vbn VSS VSS sg13_lv_nmos w=8u l=8u ng=1
+* Tie the cascode gates to VDD above the regulation bandwidth (about 100 kHz),
+* so the cascodes do not pass VDD to the output there.
+XCGA ga VDD cap_cmim w=8.1u l=8.1u
+XCGB gb VDD cap_cmim w=8.1u l=8.1u
 
 * compensation at the output
-XCC OUT VSS cap_cmim w=14u l=14u
+XCC OUT VSS cap_cmim w=11u l=11u
 
 * estimated wire loads
 Cw_fa fa VSS 5f
 Cw_fb fb VSS 5f
 Cw_db db VSS 3f
+Cw_pa pa VSS 2f
+Cw_pb pb VSS 2f
+Cw_ga ga VSS 2f
+Cw_gb gb VSS 2f
 Cw_tail tail VSS 5f
 .ends preamp_core
 
 * feedback transmission gate with its series resistor
 .subckt preamp_gate IN OUT GN GP VDD VSS
-* weak-inversion NMOS, finger identical to one replica finger
-XMN x GN IN VSS sg13_lv_nmos w=0.5u l=1u ng=1
-* PMOS sized against the NMOS feedthrough
-XMP x GP IN VDD sg13_lv_pmos w=0.3u l=0.5u ng=1
+* minimal NMOS, finger identical to one replica finger
+XMN x GN IN VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+* minimal PMOS, off by the start of the NMOS ramp
+XMP x GP IN VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 * 1.4 Mohm keeps the reset path above 1 Mohm at fast_hot
 XR x OUT VSS rhigh w=0.5u l=470u
 
@@ -76,15 +102,18 @@ Xinv3 rd GP VDD VSS preamp_inverter
 
 * NMOS gate, VDD in reset, VWEAK between events
 XMPU GN rb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-* long pull-down makes the slow release edge
-XMPD GN rb VWEAK VSS sg13_lv_nmos w=0.15u l=8u ng=1
+* Starve the pull-down into 100 fF, so the gate falls over about 0.5 us,
+* several reset time constants, and the channel charge drains back through
+* the gate while it still conducts.
+XMPD GN rb VWEAK VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XCG GN VSS cap_cmim w=8.1u l=8.1u
 
-* VWEAK replica, 500 fingers of the gate NMOS for I0 near 20 pA
-XMR IWEAK VWEAK VREFB VSS sg13_lv_nmos w=250u l=1u ng=500
+* VWEAK replica, 400 fingers of the gate NMOS for I0 near 25 pA
+XMR IWEAK VWEAK VREFB VSS sg13_lv_nmos w=120u l=0.5u ng=400
 * Drive the replica gate from its drain through a follower, because at fast_hot the
 * gate sits below VREFB and a plain diode connection would leave the replica in triode.
 XMF VDD IWEAK VWEAK VSS sg13_lv_nmos w=1u l=1u ng=1
-XMS VWEAK IBIAS VSS VSS sg13_lv_nmos w=0.6u l=2u ng=1
+XMS VWEAK IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 * dominant pole of the replica loop
 XCD IWEAK VSS cap_cmim w=18u l=18u
 .ends preamp_driver
