@@ -60,6 +60,33 @@ let preamp_fold_a_v = v(xdut.xpre.xcore.fa)
 echo "preamp_fold_a_v = $&preamp_fold_a_v"
 let preamp_fold_b_v = v(xdut.xpre.xcore.fb)
 echo "preamp_fold_b_v = $&preamp_fold_b_v"
+* Preamp saturation margins, drain-source voltage over the saturation voltage
+let preamp_tail_margin_v = abs(@n.xdut.xpre.xcore.xmt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmt.nsg13_lv_pmos[vdss])
+echo "preamp_tail_margin_v = $&preamp_tail_margin_v"
+let preamp_sink_a_margin_v = abs(@n.xdut.xpre.xcore.xmsa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmsa.nsg13_lv_nmos[vdss])
+echo "preamp_sink_a_margin_v = $&preamp_sink_a_margin_v"
+let preamp_sink_b_margin_v = abs(@n.xdut.xpre.xcore.xmsb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmsb.nsg13_lv_nmos[vdss])
+echo "preamp_sink_b_margin_v = $&preamp_sink_b_margin_v"
+let preamp_cascode_a_margin_v = abs(@n.xdut.xpre.xcore.xmca.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmca.nsg13_lv_nmos[vdss])
+echo "preamp_cascode_a_margin_v = $&preamp_cascode_a_margin_v"
+let preamp_cascode_b_margin_v = abs(@n.xdut.xpre.xcore.xmcb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmcb.nsg13_lv_nmos[vdss])
+echo "preamp_cascode_b_margin_v = $&preamp_cascode_b_margin_v"
+let preamp_load_a_margin_v = abs(@n.xdut.xpre.xcore.xmla.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmla.nsg13_lv_pmos[vdss])
+echo "preamp_load_a_margin_v = $&preamp_load_a_margin_v"
+let preamp_load_b_margin_v = abs(@n.xdut.xpre.xcore.xmlb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmlb.nsg13_lv_pmos[vdss])
+echo "preamp_load_b_margin_v = $&preamp_load_b_margin_v"
+let preamp_load_cascode_a_margin_v = abs(@n.xdut.xpre.xcore.xmlca.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmlca.nsg13_lv_pmos[vdss])
+echo "preamp_load_cascode_a_margin_v = $&preamp_load_cascode_a_margin_v"
+let preamp_load_cascode_b_margin_v = abs(@n.xdut.xpre.xcore.xmlcb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmlcb.nsg13_lv_pmos[vdss])
+echo "preamp_load_cascode_b_margin_v = $&preamp_load_cascode_b_margin_v"
+
+* Current through the feedback gate
+* Take it as the input device's gate current less the detector leakage, because
+* the gate's own channel current is too small to read from the voltage across
+* its series resistor.
+let gate_current = 1e12*(abs(@n.xdut.xpre.xcore.xm1.nsg13_lv_pmos[ige]) - 0.5e-12)
+echo "gate_current_pa = $&gate_current"
+
 let gain_tail_v = v(VDD) - v(xdut.xgain.xamp.tail)
 echo "gain_tail_v = $&gain_tail_v"
 let shaper_low_tail_v = v(xdut.xshaper.xlow.xota.tail)

@@ -105,8 +105,14 @@ XMPU GN rb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 * Starve the pull-down into 100 fF, so the gate falls over about 0.5 us,
 * several reset time constants, and the channel charge drains back through
 * the gate while it still conducts.
-XMPD GN rb VWEAK VSS sg13_lv_nmos w=0.15u l=20u ng=1
+XMPD GN rb vlow VSS sg13_lv_nmos w=0.15u l=40u ng=1
 XCG GN VSS cap_cmim w=8.1u l=8.1u
+
+* Pull the gate down to its own copy of VWEAK. The 100 fF released into the
+* replica node knocked VWEAK 40 mV low for microseconds, because the replica
+* loop recovers at 10 nA.
+XMF2 VDD IWEAK vlow VSS sg13_lv_nmos w=1u l=1u ng=1
+XMS2 vlow IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 
 * VWEAK replica, 400 fingers of the gate NMOS for I0 near 25 pA
 XMR IWEAK VWEAK VREFB VSS sg13_lv_nmos w=120u l=0.5u ng=400
@@ -116,6 +122,9 @@ XMF VDD IWEAK VWEAK VSS sg13_lv_nmos w=1u l=1u ng=1
 XMS VWEAK IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 * dominant pole of the replica loop
 XCD IWEAK VSS cap_cmim w=18u l=18u
+
+* estimated wire loads
+Cw_vlow vlow VSS 2f
 .ends preamp_driver
 
 .subckt preamp IN OUT VREF VREFB IWEAK IBIAS RESET VDD VSS
