@@ -102,17 +102,15 @@ Xinv3 rd GP VDD VSS preamp_inverter
 
 * NMOS gate, VDD in reset, VWEAK between events
 XMPU GN rb VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-* Starve the pull-down into 100 fF, so the gate falls over about 0.5 us,
-* several reset time constants, and the channel charge drains back through
-* the gate while it still conducts.
-XMPD GN rb vlow VSS sg13_lv_nmos w=0.15u l=40u ng=1
+XMPD GN rb vlow VSS sg13_lv_nmos w=0.3u l=1u ng=1
 XCG GN VSS cap_cmim w=8.1u l=8.1u
 
-* Pull the gate down to its own copy of VWEAK. The 100 fF released into the
-* replica node knocked VWEAK 40 mV low for microseconds, because the replica
-* loop recovers at 10 nA.
-XMF2 VDD IWEAK vlow VSS sg13_lv_nmos w=1u l=1u ng=1
-XMS2 vlow IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+* Release the gate through its own copy of VWEAK. The 100 fF on the gate
+* lifts vlow off its follower, and the 125 nA sink then lowers both at about
+* 1.2 V/us until the follower takes over at VWEAK. The replica node itself
+* would be knocked low for microseconds, because its loop recovers at 10 nA.
+XMF2 VDD IWEAK vlow VSS sg13_lv_nmos w=0.25u l=1u ng=1
+XMS2 vlow IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
 
 * VWEAK replica, 400 fingers of the gate NMOS for I0 near 25 pA
 XMR IWEAK VWEAK VREFB VSS sg13_lv_nmos w=120u l=0.5u ng=400
