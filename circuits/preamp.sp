@@ -29,11 +29,11 @@ XCV vcn VSS cap_cmim w=25.6u l=25.6u
 * tail, 28 uA, wide for 0.1 V of margin at slow_cold, long for VDD rejection
 XMT tail vbp VDD VDD sg13_lv_pmos w=192u l=2u ng=24
 
-* Keep the input gate near 6 um2 at L = 0.5 um. At this area a shorter channel
-* needs less source-gate voltage, and the tunnelling current into IN is lower
-* than at L = 1 or 2 um.
-XM1 fa INN tail tail sg13_lv_pmos w=12u l=0.5u ng=3
-XM2 fb INP tail tail sg13_lv_pmos w=12u l=0.5u ng=3
+* Keep the input gate at 5 um2, so its tunnelling current into IN stays near
+* 23 pA at fast_hot. At L = 0.5 um the pair needs less source-gate voltage
+* than at L = 1 or 2 um, and draws less gate current for the same area.
+XM1 fa INN tail tail sg13_lv_pmos w=10u l=0.5u ng=2
+XM2 fb INP tail tail sg13_lv_pmos w=10u l=0.5u ng=2
 
 * folding sinks, 17 uA each, long for output resistance and 1/f noise
 XMSA fa vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20
