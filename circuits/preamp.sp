@@ -19,9 +19,8 @@ XMPB vbpd vbpd VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 XRP vbpd vbp VSS rhigh w=0.5u l=680u
 XCP vbp VDD cap_cmim w=36u l=36u
 
-* cascode gate, 1 uA into a long diode, folding nodes near 0.2 V
-* Keep the cascode gate off VDD, because the folding nodes follow it and their
-* sinks do not match well enough to cancel it. Long source, 1 pF to VSS.
+* cascode gate, about 1 uA into a long diode, folding nodes near 0.2 V
+* The 1 pF holds it against VDD coupled through its PMOS source.
 XMB3 vcn vbp VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMNCB vcn vcn VSS VSS sg13_lv_nmos w=1u l=7u ng=1
 XCV vcn VSS cap_cmim w=25.6u l=25.6u
@@ -55,13 +54,16 @@ XMAA ga pa VDD VDD sg13_lv_pmos w=16u l=1u ng=4
 XMAB gb pb VDD VDD sg13_lv_pmos w=16u l=1u ng=4
 XMSGA ga vbn VSS VSS sg13_lv_nmos w=8u l=8u ng=1
 XMSGB gb vbn VSS VSS sg13_lv_nmos w=8u l=8u ng=1
-* Tie the cascode gates to VDD above the regulation bandwidth (about 100 kHz),
-* so the cascodes do not pass VDD to the output there.
+* tie the cascode gates to VDD above the regulation bandwidth
 XCGA ga VDD cap_cmim w=8.1u l=8.1u
 XCGB gb VDD cap_cmim w=8.1u l=8.1u
 
 * compensation at the output
-XCC OUT VSS cap_cmim w=11u l=11u
+* Put a zero near 4 MHz in the output load with 200 kohm in series. It cancels
+* the lag of the 1.4 Mohm reset path against the input capacitance, which
+* cost 15 to 30 degrees in reset.
+XCC OUT cz cap_cmim w=11u l=11u
+XRZ cz VSS VSS rhigh w=0.5u l=67u
 
 * estimated wire loads
 Cw_fa fa VSS 5f
@@ -72,6 +74,7 @@ Cw_pb pb VSS 2f
 Cw_ga ga VSS 2f
 Cw_gb gb VSS 2f
 Cw_tail tail VSS 5f
+Cw_cz cz VSS 2f
 .ends preamp_core
 
 * feedback transmission gate with its series resistor
