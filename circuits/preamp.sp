@@ -25,7 +25,7 @@ XMB3 vcn vbp VDD VDD sg13_lv_pmos w=8u l=2u ng=1
 XMNCB vcn vcn VSS VSS sg13_lv_nmos w=1u l=7u ng=1
 XCV vcn VSS cap_cmim w=25.6u l=25.6u
 
-* tail, 28 uA, wide for 0.1 V of margin at slow_cold, long for VDD rejection
+* tail, 28 uA, wide for headroom at slow_cold, long for VDD rejection
 XMT tail vbp VDD VDD sg13_lv_pmos w=192u l=2u ng=24
 
 * Keep the input gate at 5 um2, so its tunnelling current into IN stays near
@@ -34,11 +34,11 @@ XMT tail vbp VDD VDD sg13_lv_pmos w=192u l=2u ng=24
 XM1 fa INN tail tail sg13_lv_pmos w=10u l=0.5u ng=2
 XM2 fb INP tail tail sg13_lv_pmos w=10u l=0.5u ng=2
 
-* folding sinks, 17 uA each, long for output resistance and 1/f noise
+* folding sinks, 20 uA each, long for output resistance and 1/f noise
 XMSA fa vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20
 XMSB fb vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20
 
-* NMOS cascodes, 3 uA each, long for output resistance
+* NMOS cascodes, 6 uA each, long for output resistance
 XMCA OUT vcn fa VSS sg13_lv_nmos w=40u l=4u ng=8
 XMCB db vcn fb VSS sg13_lv_nmos w=40u l=4u ng=8
 
