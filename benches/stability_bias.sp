@@ -15,8 +15,9 @@ Iweak VDD IWEAK DC 10n
 Xreplica IWEAK IWEAK FBD VSS sg13_lv_nmos w=250u l=1u ng=500
 Ivx VDD IBVX DC 1u
 Vshape VSHAPE VSS 0.64
+Xfiltervx FBD VXIN BYPASS VDD VSS bias_filter
 Xdivider VSHAPE VXMID VX VSS bias_divider
-Xvx FBD VXMID VX IBVX VDD VSS bias_opamp
+Xvx VXIN VXMID VX IBVX VDD VSS bias_opamp
 Rgain VX VGAIN 50k
 Vgain VGAIN VSS 0.35
 .ends vrefb_copy

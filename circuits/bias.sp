@@ -67,26 +67,49 @@ XRBYP bypass_s VOUT VSS rhigh w=0.5u l=20u
 * 2 Mohm and 0.5 Mohm, high enough to load the follower replica by under 10%
 XR2 TOP MID VSS rhigh w=0.5u l=169u b=3
 XR1 MID BOTTOM VSS rhigh w=0.5u l=169u b=0
+* 2 pF across R1 shunts the divider noise above 160 kHz
+XC1 MID BOTTOM cap_cmim w=36u l=36u
 .ends bias_divider
+
+* mirror gate line filter with power-up bypass
+.subckt bias_line_filter IN OUT ON ON_N VSS VDD
+* 10 Mohm in ten segments
+* The resistors sit in an N-well tied to VDD, so that their body capacitance
+* pulls the line towards VDD and not towards VSS.
+XR1 IN n1 VDD rhigh w=0.5u l=330u
+XR2 n1 n2 VDD rhigh w=0.5u l=330u
+XR3 n2 n3 VDD rhigh w=0.5u l=330u
+XR4 n3 n4 VDD rhigh w=0.5u l=330u
+XR5 n4 n5 VDD rhigh w=0.5u l=330u
+XR6 n5 n6 VDD rhigh w=0.5u l=330u
+XR7 n6 n7 VDD rhigh w=0.5u l=330u
+XR8 n7 n8 VDD rhigh w=0.5u l=330u
+XR9 n8 n9 VDD rhigh w=0.5u l=330u
+XR10 n9 OUT VDD rhigh w=0.5u l=330u
+XMN IN ON OUT VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMP IN ON_N OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1
+.ends bias_line_filter
 
 .subckt bias IREF BYPASS VREF VREFB VX VOREF IWEAK IBPRE IBGAIN IBSHAPER IBPEAK IBDIFF VDD VSS
 
 * beta multiplier core, 0.5 uA a branch
 * PMOS side, cascode gate one resistor drop below the mirror gate
 XMP1 pa1 vpp VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-XMPC1 vpp vcp pa1 VDD sg13_lv_pmos w=4u l=1u ng=1
-XRCP vpp vcp VSS rhigh w=0.5u l=170u
-XMNC2 vcp vcn na2 VSS sg13_lv_nmos w=32u l=1u ng=8
+XMPC1 vpp vcp pa1 VDD sg13_lv_pmos w=4u l=3u ng=1
+XRCP vpp vcp VDD rhigh w=0.5u l=170u
+XMNC2 nc2 vcn na2 VSS sg13_lv_nmos w=32u l=3u ng=8
+XMND2 vcp vcn2 nc2 VSS sg13_lv_nmos w=32u l=3u ng=8
 * 8:1 pair at 30 nA a square, deep enough in weak inversion for a PTAT drop
-XMN2 na2 ng1 nrb VSS sg13_lv_nmos w=256u l=2u ng=64
+XMN2 na2 ng1 nrb VSS sg13_lv_nmos w=512u l=4u ng=128
 XRB nrb VSS VSS rhigh w=1u l=92u
 
-* NMOS side, cascode gate one resistor drop above the mirror gate
+* NMOS side, cascode gates one and two resistor drops above the mirror gate
 XMP2 pb1 vpp VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-XMPC2 vcn vcp pb1 VDD sg13_lv_pmos w=4u l=1u ng=1
+XMPC2 vcn2 vcp pb1 VDD sg13_lv_pmos w=4u l=3u ng=1
+XRCN2 vcn2 vcn VSS rhigh w=0.5u l=140u
 XRCN vcn ng1 VSS rhigh w=0.5u l=170u
-XMNC1 ng1 vcn nb2 VSS sg13_lv_nmos w=32u l=1u ng=8
-XMN1 nb2 ng1 VSS VSS sg13_lv_nmos w=32u l=2u ng=8
+XMNC1 ng1 vcn nb2 VSS sg13_lv_nmos w=32u l=3u ng=8
+XMN1 nb2 ng1 VSS VSS sg13_lv_nmos w=64u l=4u ng=16
 
 * start-up
 * long pull-up keeps the idle current near 50 nA
@@ -95,42 +118,59 @@ XMSD su vcn VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 XMSU vpp su vcn VSS sg13_lv_nmos w=1u l=1u ng=1
 
 * gate-source voltage across a resistor, fed by the PTAT current
-XMP3 cb vpp VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+XMP3 pc3 vpp VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+XMPC3 cb vcp pc3 VDD sg13_lv_pmos w=4u l=3u ng=1
 XMA cb ca VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMB vcpm cb ca VSS sg13_lv_nmos w=4u l=1u ng=1
+XMB nb3 cb ca VSS sg13_lv_nmos w=16u l=4u ng=1
+XMBC vcpm vcn2 nb3 VSS sg13_lv_nmos w=8u l=3u ng=2
 XRC ca VSS VSS rhigh w=0.5u l=95u
 Ccb cb VSS 50f
 
 * PTAT share of the level current, equal to the core branch
-XMN3 n3 ng1 VSS VSS sg13_lv_nmos w=32u l=2u ng=8
-XMNC3 vcpm vcn n3 VSS sg13_lv_nmos w=32u l=1u ng=8
+XMN3 n3 ng1 VSS VSS sg13_lv_nmos w=64u l=4u ng=16
+XMNC3 nc3 vcn n3 VSS sg13_lv_nmos w=32u l=3u ng=8
+XMND3 vcpm vcn2 nc3 VSS sg13_lv_nmos w=8u l=3u ng=2
 
 * level current master, 1 uA
 XMPM pm1 vpm VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 XMPCM vpm vcpm pm1 VDD sg13_lv_pmos w=4u l=1u ng=1
-XRCM vpm vcpm VSS rhigh w=0.5u l=51u
+XRCM vpm vcpm VDD rhigh w=0.5u l=51u
+
+* mirror gate lines, filtered against VDD
+* The filter capacitors return to VDD so that the output gates follow the
+* supply above the 1.6 kHz corner. A line that held part of the ripple against
+* VDD would modulate every output current. BYPASS shorts the resistors while
+* the block starts.
+XINVB1 BYPASS bypass_n VDD VSS bias_inverter
+XINVB2 bypass_n bypass_d VDD VSS bias_inverter
+XLINEP vpm vpmf bypass_d bypass_n VSS VDD bias_line_filter
+* 10 pF
+XCLINEP vpmf VDD cap_cmim w=80.5u l=80.5u
+XLINEC vcpm vcpmf bypass_d bypass_n VSS VDD bias_line_filter
+* 2 pF, the cascode gate barely reaches the output current
+XCLINEC vcpmf VDD cap_cmim w=36u l=36u
 
 * block bias lines, 2 uA each
-XMO1 o1 vpm VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-XMOC1 IBPRE vcpm o1 VDD sg13_lv_pmos w=8u l=1u ng=2
-XMO2 o2 vpm VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-XMOC2 IBGAIN vcpm o2 VDD sg13_lv_pmos w=8u l=1u ng=2
-XMO3 o3 vpm VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-XMOC3 IBSHAPER vcpm o3 VDD sg13_lv_pmos w=8u l=1u ng=2
-XMO4 o4 vpm VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-XMOC4 IBPEAK vcpm o4 VDD sg13_lv_pmos w=8u l=1u ng=2
-XMO5 o5 vpm VDD VDD sg13_lv_pmos w=8u l=2u ng=2
-XMOC5 IBDIFF vcpm o5 VDD sg13_lv_pmos w=8u l=1u ng=2
+XMO1 o1 vpmf VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+XMOC1 IBPRE vcpmf o1 VDD sg13_lv_pmos w=8u l=1u ng=2
+XMO2 o2 vpmf VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+XMOC2 IBGAIN vcpmf o2 VDD sg13_lv_pmos w=8u l=1u ng=2
+XMO3 o3 vpmf VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+XMOC3 IBSHAPER vcpmf o3 VDD sg13_lv_pmos w=8u l=1u ng=2
+XMO4 o4 vpmf VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+XMOC4 IBPEAK vcpmf o4 VDD sg13_lv_pmos w=8u l=1u ng=2
+XMO5 o5 vpmf VDD VDD sg13_lv_pmos w=8u l=2u ng=2
+XMOC5 IBDIFF vcpmf o5 VDD sg13_lv_pmos w=8u l=1u ng=2
 
 * amplifier bias, 1 uA each
-XMO6 o6 vpm VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-XMOC6 ibref vcpm o6 VDD sg13_lv_pmos w=4u l=1u ng=1
-XMO7 o7 vpm VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-XMOC7 ibvx vcpm o7 VDD sg13_lv_pmos w=4u l=1u ng=1
+XMO6 o6 vpmf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+XMOC6 ibref vcpmf o6 VDD sg13_lv_pmos w=4u l=1u ng=1
+XMO7 o7 vpmf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+XMOC7 ibvx vcpmf o7 VDD sg13_lv_pmos w=4u l=1u ng=1
 
 * VREF level, 1 uA into rhigh
-XMO8 o8 vpm VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-XMOC8 vlevel vcpm o8 VDD sg13_lv_pmos w=4u l=1u ng=1
+XMO8 o8 vpmf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+XMOC8 vlevel vcpmf o8 VDD sg13_lv_pmos w=4u l=1u ng=1
 XRREF vlevel VSS VSS rhigh w=0.5u l=105u
 XBUFREF vlevel VREFB VREFB ibref VDD VSS bias_opamp
 
@@ -138,19 +178,20 @@ XBUFREF vlevel VREFB VREFB ibref VDD VSS bias_opamp
 XFILTER VREFB VREF BYPASS VDD VSS bias_filter
 
 * follower replica, a quarter of the peak detector follower at a quarter of its sink
-XMO9 o9 vpm VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-XMOC9 vshape vcpm o9 VDD sg13_lv_pmos w=4u l=1u ng=1
+XMO9 o9 vpmf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+XMOC9 vshape vcpmf o9 VDD sg13_lv_pmos w=4u l=1u ng=1
 XMRF vshape vshape vfollow VSS sg13_lv_nmos w=0.5u l=4u ng=1
 XRS vfollow VSS VSS rhigh w=0.5u l=68u
 
 * PMOS buffer replica, a quarter of one peak detector buffer at a quarter of its current
-XMO10 o10 vpm VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-XMOC10 VOREF vcpm o10 VDD sg13_lv_pmos w=4u l=1u ng=1
+XMO10 o10 vpmf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+XMOC10 VOREF vcpmf o10 VDD sg13_lv_pmos w=4u l=1u ng=1
 XMRB VSS vfollow VOREF VOREF sg13_lv_pmos w=10u l=2u ng=2
 
-* VX, the gain stage divider replica held at VREFB
+* VX, the gain stage divider replica held at the filtered VREFB
+XFILTERVX VREFB vxin BYPASS VDD VSS bias_filter
 XDIVIDER vshape vxmid VX VSS bias_divider
-XBUFVX VREFB vxmid VX ibvx VDD VSS bias_opamp
+XBUFVX vxin vxmid VX ibvx VDD VSS bias_opamp
 
 * weak current for the feedback gate replica, IREF/100
 XMI1 IREF IREF VSS VSS sg13_lv_nmos w=20u l=2u ng=10
@@ -165,4 +206,7 @@ Cw_vref VREF VSS 5f
 Cw_vrefb VREFB VSS 10f
 Cw_vx VX VSS 10f
 Cw_voref VOREF VSS 10f
+Cw_vpmf vpmf VSS 2f
+Cw_vcpmf vcpmf VSS 2f
+Cw_vxin vxin VSS 2f
 .ends bias
