@@ -37,11 +37,11 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * VREF filter and bypass
 .subckt bias_filter VIN VOUT BYPASS VDD VSS
-* 10 Mohm in ten segments
+* 20 Mohm in twenty segments
 * A pseudo-resistor can't carry the preamp input's gate current (15 pA at tt,
 * 43 pA at fast_hot) without moving VREF by hundreds of millivolts, so the
-* filter is rhigh. 10 Mohm with 10 pF meets R C^2 = 1e-15 ohm F^2 and drops
-* under 0.5 mV.
+* filter is rhigh. 20 Mohm with 15 pF gives R C^2 = 4.5e-15 ohm F^2, 17 e- of
+* the ENC, and drops under 1 mV.
 XR1 VIN n1 VSS rhigh w=0.5u l=330u
 XR2 n1 n2 VSS rhigh w=0.5u l=330u
 XR3 n2 n3 VSS rhigh w=0.5u l=330u
@@ -51,9 +51,19 @@ XR6 n5 n6 VSS rhigh w=0.5u l=330u
 XR7 n6 n7 VSS rhigh w=0.5u l=330u
 XR8 n7 n8 VSS rhigh w=0.5u l=330u
 XR9 n8 n9 VSS rhigh w=0.5u l=330u
-XR10 n9 VOUT VSS rhigh w=0.5u l=330u
-* 10 pF
-XCF VOUT VSS cap_cmim w=80.5u l=80.5u
+XR10 n9 n10 VSS rhigh w=0.5u l=330u
+XR11 n10 n11 VSS rhigh w=0.5u l=330u
+XR12 n11 n12 VSS rhigh w=0.5u l=330u
+XR13 n12 n13 VSS rhigh w=0.5u l=330u
+XR14 n13 n14 VSS rhigh w=0.5u l=330u
+XR15 n14 n15 VSS rhigh w=0.5u l=330u
+XR16 n15 n16 VSS rhigh w=0.5u l=330u
+XR17 n16 n17 VSS rhigh w=0.5u l=330u
+XR18 n17 n18 VSS rhigh w=0.5u l=330u
+XR19 n18 n19 VSS rhigh w=0.5u l=330u
+XR20 n19 VOUT VSS rhigh w=0.5u l=330u
+* 15 pF
+XCF VOUT VSS cap_cmim w=98.5u l=98.5u
 XINV1 BYPASS bypass_n VDD VSS bias_inverter
 XINV2 bypass_n bypass_d VDD VSS bias_inverter
 * narrow switch keeps the release injection under 0.2 mV on the filter
@@ -67,8 +77,8 @@ XRBYP bypass_s VOUT VSS rhigh w=0.5u l=20u
 * 2 Mohm and 0.5 Mohm, high enough to load the follower replica by under 10%
 XR2 TOP MID VSS rhigh w=0.5u l=169u b=3
 XR1 MID BOTTOM VSS rhigh w=0.5u l=169u b=0
-* 2 pF across R1 shunts the divider noise above 160 kHz
-XC1 MID BOTTOM cap_cmim w=36u l=36u
+* 4 pF across R1 shunts the divider noise above 80 kHz
+XC1 MID BOTTOM cap_cmim w=52u l=52u
 .ends bias_divider
 
 * mirror gate line filter with power-up bypass
@@ -169,7 +179,8 @@ XMO7 o7 vpmf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 XMOC7 ibvx vcpmf o7 VDD sg13_lv_pmos w=4u l=1u ng=1
 
 * VREF level, 1 uA into rhigh
-XMO8 o8 vpmf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+* four times the unit area, its 1/f noise reaches the preamp through VREF
+XMO8 o8 vpmf VDD VDD sg13_lv_pmos w=8u l=4u ng=1
 XMOC8 vlevel vcpmf o8 VDD sg13_lv_pmos w=4u l=1u ng=1
 XRREF vlevel VSS VSS rhigh w=0.5u l=105u
 XBUFREF vlevel VREFB VREFB ibref VDD VSS bias_opamp
@@ -181,7 +192,20 @@ XFILTER VREFB VREF BYPASS VDD VSS bias_filter
 XMO9 o9 vpmf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 XMOC9 vshape vcpmf o9 VDD sg13_lv_pmos w=4u l=1u ng=1
 XMRF vshape vshape vfollow VSS sg13_lv_nmos w=0.5u l=4u ng=1
-XRS vfollow VSS VSS rhigh w=0.5u l=68u
+* 70% of the old source resistor, the rest of the drop comes from the PTAT share
+XRS vfollow VSS VSS rhigh w=0.5u l=47.5u
+
+* PTAT share of the replica source drop, two core branches into the source resistor
+* The follower's own gate-source voltage falls with temperature and process
+* faster than VSHAPE does, so the replica source rises about 0.4 mV/K to keep
+* the follower at 0.15 V or more when hot and the shaper top under 0.93 V when cold.
+XLINET vpp vppf bypass_d bypass_n VSS VDD bias_line_filter
+* 5 pF
+XCLINET vppf VDD cap_cmim w=57u l=57u
+XMT1 t1 vppf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+XMTC1 vfollow vcp t1 VDD sg13_lv_pmos w=4u l=3u ng=1
+XMT2 t2 vppf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+XMTC2 vfollow vcp t2 VDD sg13_lv_pmos w=4u l=3u ng=1
 
 * PMOS buffer replica, a quarter of one peak detector buffer at a quarter of its current
 XMO10 o10 vpmf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
@@ -209,4 +233,5 @@ Cw_voref VOREF VSS 10f
 Cw_vpmf vpmf VSS 2f
 Cw_vcpmf vcpmf VSS 2f
 Cw_vxin vxin VSS 2f
+Cw_vppf vppf VSS 2f
 .ends bias
