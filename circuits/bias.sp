@@ -37,31 +37,21 @@ XMN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * VREF filter and bypass
 .subckt bias_filter VIN VOUT BYPASS VDD VSS
-* 20 Mohm in twenty segments
+* 20 Mohm in ten segments
 * A pseudo-resistor can't carry the preamp input's gate current (15 pA at tt,
 * 43 pA at fast_hot) without moving VREF by hundreds of millivolts, so the
 * filter is rhigh. 20 Mohm with 15 pF gives R C^2 = 4.5e-15 ohm F^2, 17 e- of
 * the ENC, and drops under 1 mV.
-XR1 VIN n1 VSS rhigh w=0.5u l=330u
-XR2 n1 n2 VSS rhigh w=0.5u l=330u
-XR3 n2 n3 VSS rhigh w=0.5u l=330u
-XR4 n3 n4 VSS rhigh w=0.5u l=330u
-XR5 n4 n5 VSS rhigh w=0.5u l=330u
-XR6 n5 n6 VSS rhigh w=0.5u l=330u
-XR7 n6 n7 VSS rhigh w=0.5u l=330u
-XR8 n7 n8 VSS rhigh w=0.5u l=330u
-XR9 n8 n9 VSS rhigh w=0.5u l=330u
-XR10 n9 n10 VSS rhigh w=0.5u l=330u
-XR11 n10 n11 VSS rhigh w=0.5u l=330u
-XR12 n11 n12 VSS rhigh w=0.5u l=330u
-XR13 n12 n13 VSS rhigh w=0.5u l=330u
-XR14 n13 n14 VSS rhigh w=0.5u l=330u
-XR15 n14 n15 VSS rhigh w=0.5u l=330u
-XR16 n15 n16 VSS rhigh w=0.5u l=330u
-XR17 n16 n17 VSS rhigh w=0.5u l=330u
-XR18 n17 n18 VSS rhigh w=0.5u l=330u
-XR19 n18 n19 VSS rhigh w=0.5u l=330u
-XR20 n19 VOUT VSS rhigh w=0.5u l=330u
+XR1 VIN n1 VSS rhigh w=0.5u l=660u
+XR2 n1 n2 VSS rhigh w=0.5u l=660u
+XR3 n2 n3 VSS rhigh w=0.5u l=660u
+XR4 n3 n4 VSS rhigh w=0.5u l=660u
+XR5 n4 n5 VSS rhigh w=0.5u l=660u
+XR6 n5 n6 VSS rhigh w=0.5u l=660u
+XR7 n6 n7 VSS rhigh w=0.5u l=660u
+XR8 n7 n8 VSS rhigh w=0.5u l=660u
+XR9 n8 n9 VSS rhigh w=0.5u l=660u
+XR10 n9 VOUT VSS rhigh w=0.5u l=660u
 * 15 pF
 XCF VOUT VSS cap_cmim w=98.5u l=98.5u
 XINV1 BYPASS bypass_n VDD VSS bias_inverter
@@ -83,19 +73,11 @@ XC1 MID BOTTOM cap_cmim w=52u l=52u
 
 * mirror gate line filter with power-up bypass
 .subckt bias_line_filter IN OUT ON ON_N VSS VDD
-* 10 Mohm in ten segments
+* 10 Mohm in two segments
 * The resistors sit in an N-well tied to VDD, so that their body capacitance
 * pulls the line towards VDD and not towards VSS.
-XR1 IN n1 VDD rhigh w=0.5u l=330u
-XR2 n1 n2 VDD rhigh w=0.5u l=330u
-XR3 n2 n3 VDD rhigh w=0.5u l=330u
-XR4 n3 n4 VDD rhigh w=0.5u l=330u
-XR5 n4 n5 VDD rhigh w=0.5u l=330u
-XR6 n5 n6 VDD rhigh w=0.5u l=330u
-XR7 n6 n7 VDD rhigh w=0.5u l=330u
-XR8 n7 n8 VDD rhigh w=0.5u l=330u
-XR9 n8 n9 VDD rhigh w=0.5u l=330u
-XR10 n9 OUT VDD rhigh w=0.5u l=330u
+XR1 IN n1 VDD rhigh w=0.5u l=1650u
+XR2 n1 OUT VDD rhigh w=0.5u l=1650u
 XMN IN ON OUT VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XMP IN ON_N OUT VDD sg13_lv_pmos w=1u l=0.13u ng=1
 .ends bias_line_filter
