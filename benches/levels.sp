@@ -80,6 +80,16 @@ echo "preamp_load_cascode_a_margin_v = $&preamp_load_cascode_a_margin_v"
 let preamp_load_cascode_b_margin_v = abs(@n.xdut.xpre.xcore.xmlcb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmlcb.nsg13_lv_pmos[vdss])
 echo "preamp_load_cascode_b_margin_v = $&preamp_load_cascode_b_margin_v"
 
+* Bias level sink and the master's mirror, margins as above
+let bias_level_sink_margin_v = abs(@n.xdut.xbias.xmb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmb.nsg13_lv_nmos[vdss])
+echo "bias_level_sink_margin_v = $&bias_level_sink_margin_v"
+let bias_master_margin_v = abs(@n.xdut.xbias.xmpm.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpm.nsg13_lv_pmos[vdss])
+echo "bias_master_margin_v = $&bias_master_margin_v"
+let bias_master_cascode_margin_v = abs(@n.xdut.xbias.xmpcm.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbias.xmpcm.nsg13_lv_pmos[vdss])
+echo "bias_master_cascode_margin_v = $&bias_master_cascode_margin_v"
+let bias_ptat_sink_margin_v = abs(@n.xdut.xbias.xmnd3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmnd3.nsg13_lv_nmos[vdss])
+echo "bias_ptat_sink_margin_v = $&bias_ptat_sink_margin_v"
+
 * Current through the feedback gate
 * Take it as the input device's gate current less the detector leakage, because
 * the gate's own channel current is too small to read from the voltage across

@@ -113,8 +113,9 @@ XMSU vpp su vcn VSS sg13_lv_nmos w=1u l=1u ng=1
 XMP3 pc3 vpp VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 XMPC3 cb vcp pc3 VDD sg13_lv_pmos w=4u l=3u ng=1
 XMA cb ca VSS VSS sg13_lv_nmos w=8u l=1u ng=2
-XMB nb3 cb ca VSS sg13_lv_nmos w=16u l=4u ng=1
-XMBC vcpm vcn2 nb3 VSS sg13_lv_nmos w=8u l=3u ng=2
+* no cascode: the loop through XMA holds ca, so XMB's drain current does not
+* follow vcpm, which has no room for a cascode at slow_cold
+XMB vcpm cb ca VSS sg13_lv_nmos w=16u l=4u ng=1
 XRC ca VSS VSS rhigh w=0.5u l=95u
 Ccb cb VSS 50f
 
@@ -126,7 +127,8 @@ XMND3 vcpm vcn2 nc3 VSS sg13_lv_nmos w=8u l=3u ng=2
 * level current master, 1 uA
 XMPM pm1 vpm VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 XMPCM vpm vcpm pm1 VDD sg13_lv_pmos w=4u l=1u ng=1
-XRCM vpm vcpm VDD rhigh w=0.5u l=51u
+* three quarters of the first drop, so vcpm leaves XMB saturated at slow_cold
+XRCM vpm vcpm VDD rhigh w=0.5u l=38u
 
 * mirror gate lines, filtered against VDD
 * The filter capacitors return to VDD so that the output gates follow the
@@ -173,7 +175,7 @@ XFILTER VREFB VREF BYPASS VDD VSS bias_filter
 * follower replica, a quarter of the peak detector follower at a quarter of its sink
 XMO9 o9 vpmf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 XMOC9 vshape vcpmf o9 VDD sg13_lv_pmos w=4u l=1u ng=1
-XMRF vshape vshape vfollow VSS sg13_lv_nmos w=0.5u l=4u ng=1
+XMRF vshape vshape vfollow vfollow sg13_lv_nmos w=0.5u l=4u ng=1
 * 70% of the old source resistor, the rest of the drop comes from the PTAT share
 XRS vfollow VSS VSS rhigh w=0.5u l=47.5u
 

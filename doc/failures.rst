@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first transistor cut was brought up, with its cause and the fix. Figures are from the schematic, through ``signoff sim signoff/channel.toml BENCH --corner CORNER`` unless said otherwise.
+Each failure met while the transistor cuts were brought up, with its cause and the fix. Figures are from the schematic, through ``signoff sim signoff/channel.toml BENCH --corner CORNER`` unless said otherwise.
 
 Every control read as unknown
 -----------------------------
@@ -57,3 +57,53 @@ Start-up figure from a failed measure
 -------------------------------------
 
 The startup bench clamps a settling time before the end of the supply ramp to 0 us. A failed measure keeps the value of the line before it, so a failed measure would have passed as 0 us too. Each measure now starts from 1 s, so a failure fails the row. The bias lines settle 7.3 to 7.6 us into the 10 us ramp at tt (``signoff sim signoff/channel.toml startup --corner tt``).
+
+Release step read against the armed rest
+----------------------------------------
+
+The first ``arrival`` bench compared the preamplifier output 1 us after each release with its level just before the event's strobe, and read 1.1 to 14.9 mV at tt. That level already held the step of the release before, so the figure hid the step. The bench now compares with the mean of the last 50 ns of the reset, and reads 44.2 to 44.7 mV on the first cut (``signoff sim signoff/channel.toml arrival --corner tt``).
+
+Held level creeping over VALID
+------------------------------
+
+The held level rose 0.45 to 1.0 mV over VALID at tt (``event``, first cut), while HELD - BASE moved 0.03 mV. The difference amplifier was still settling. It is now two matched op-amps with a shared gain resistor, which gives 0.08 mV at tt. At slow_cold it still moves 1.96 mV, because the differential loop crosses near 0.8 MHz.
+
+Supply entering through a one-sided dummy
+-----------------------------------------
+
+With a dummy on only the freeze side of the clear switch, the held state passed 1.1e-3 of VDD to HELD - BASE (scratch AC deck of the back end, tt). A half-size dummy on each side brought it to 2e-7. A 10 fF wire load left on OUTREF alone gave 6e-3 at 5 MHz, and was removed.
+
+Difference amplifier margin with a smaller Miller capacitor
+-----------------------------------------------------------
+
+A 1.6 pF Miller capacitor in the new difference amplifier left 38 degrees at fast_hot (``stability_diffamp``). It is 2.7 pF, which gives 64 degrees.
+
+Feedback gate released too slowly at slow_cold
+----------------------------------------------
+
+The first slow release pulled the gate's NMOS down through a device with almost no overdrive against VWEAK (0.57 V at slow_cold), so the release took over 4 us and the preamplifier gave 0.58 mV/fC (``preamp_cdet``, slow_cold). The gate is now discharged by a 125 nA sink into its own follower copy of VWEAK.
+
+Release charge dumped into the replica
+--------------------------------------
+
+Discharging the 100 fF gate ramp capacitor into the VWEAK replica node left the gate 40 mV under VWEAK, because the replica loop recovers at 10 nA, and the preamplifier stepped 12.5 mV (``preamp_cdet``, tt). The ramp now ends on a separate follower copy of VWEAK.
+
+Reset-mode phase margin
+-----------------------
+
+With the new preamplifier core the reset-mode phase margin was 49 to 55 degrees at tt and fast_hot (``stability_preamp``), because the lag of the 1.4 Mohm reset path against the input capacitance sat near crossover. A 200 kohm in series with the output compensation capacitor puts a zero near 4 MHz, which gives 62 degrees or more.
+
+Bias lines following the filter's body
+--------------------------------------
+
+Filtering the bias mirror's gate lines through rhigh left 3.5 mV/V of VDD on them at every frequency (scratch AC deck of the bias block, tt), because the resistor body's capacitance went to VSS. The resistors now have their body on VDD, which the layout must draw in a VDD-tied n-well.
+
+Level current following VDD
+---------------------------
+
+The level current moved 3.4 %/V with VDD at DC (scratch DC sweep of the bias block, tt). Its single cascodes in deep weak inversion held a gm ro of about 40. Double cascodes on the core leg and the level sinks, and a cascode on the CTAT leg, give 0.12 %/V at tt and 0.26 %/V at fast_hot.
+
+Operating point lost in long resistor chains
+--------------------------------------------
+
+After the VREF and VX filters grew, the levels bench and then the noise bench failed their operating point at tt on different commits. Fewer, longer rhigh segments fixed the levels bench. The noise bench converged at tt on the merged channel (``signoff sim signoff/channel.toml noise --corner tt``, 287 e-), but the operating point is marginal.
