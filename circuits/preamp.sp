@@ -64,17 +64,6 @@ XCGB gb VDD cap_cmim w=8.1u l=8.1u
 * cost 15 to 30 degrees in reset.
 XCC OUT cz cap_cmim w=11u l=11u
 XRZ cz VSS VSS rhigh w=0.5u l=67u
-
-* estimated wire loads
-Cw_fa fa VSS 5f
-Cw_fb fb VSS 5f
-Cw_db db VSS 3f
-Cw_pa pa VSS 2f
-Cw_pb pb VSS 2f
-Cw_ga ga VSS 2f
-Cw_gb gb VSS 2f
-Cw_tail tail VSS 5f
-Cw_cz cz VSS 2f
 .ends preamp_core
 
 * feedback transmission gate with its series resistor
@@ -85,9 +74,6 @@ XMN x GN IN VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 XMP x GP IN VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 * 1.4 Mohm keeps the reset path above 1 Mohm at fast_hot
 XR x OUT VSS rhigh w=0.5u l=470u
-
-* estimated wire loads
-Cw_x x VSS 2f
 .ends preamp_gate
 
 * logic inverter
@@ -123,9 +109,6 @@ XMF VDD IWEAK VWEAK VSS sg13_lv_nmos w=1u l=1u ng=1
 XMS VWEAK IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 * dominant pole of the replica loop
 XCD IWEAK VSS cap_cmim w=18u l=18u
-
-* estimated wire loads
-Cw_vlow vlow VSS 2f
 .ends preamp_driver
 
 .subckt preamp IN OUT VREF VREFB IWEAK IBIAS RESET VDD VSS
@@ -134,9 +117,4 @@ Xgate IN OUT gn gp VDD VSS preamp_gate
 Xdriver RESET IWEAK VREFB IBIAS gn gp VDD VSS preamp_driver
 * feedback capacitor, 50 fF
 XCF IN OUT cap_cmim w=5.72u l=5.72u
-
-* estimated wire loads
-Cw_in IN VSS 5f
-Cw_out OUT VSS 5f
-Cw_gn gn VSS 1f
 .ends preamp
