@@ -3,7 +3,7 @@
 BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim event levels crossings test unit signoff clean
+.PHONY: all cosim layout event levels crossings test unit signoff clean
 
 all: cosim
 
@@ -15,6 +15,16 @@ $(BUILD)/sequencer_cosim.so: rtl/sequencer_cosim.v rtl/sequencer.sv
 	cd $(BUILD)/cosim && ngspice vlnggen -- --top-module sequencer_cosim ../../rtl/sequencer_cosim.v ../../rtl/sequencer.sv
 	test -f $(BUILD)/cosim/sequencer_cosim.so
 	cp $(BUILD)/cosim/sequencer_cosim.so $@
+
+# Draw the preamplifier with the kit's PCells
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: $(BUILD)/gds/preamp.gds
+
+$(BUILD)/gds/preamp.gds: layout/preamp.py
+	$(PYTHON_EXE) layout/preamp.py $@
 
 # Run one event sequence at typical
 event: cosim

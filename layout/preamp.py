@@ -1,0 +1,371 @@
+# Preamplifier layout
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path.insert(0, KIT)
+sys.path.insert(0, os.path.join(KIT, "pycell4klayout-api", "source", "python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+# Devices as drawn, one PCell each, sizes in um
+# A schematic device drawn in several pieces repeats its name with a suffix;
+# LVS merges the parallel pieces back. Dummies have every terminal on one net.
+#   name    kind   w     l     ng  d/top  g      s/bottom
+DEVICES = """
+MB       nmos   16    8     2   IBIAS  IBIAS  VSS
+MB1      nmos   16    8     2   vbpd   vbn    VSS
+MPB      pmos   16    2     2   vbpd   vbpd   VDD
+MB3      pmos   8     2     1   vcn    vbp    VDD
+MNCB     nmos   1     7     1   vcn    vcn    VSS
+MT       pmos   192   2     24  tail   vbp    VDD
+DUMA     pmos   5     0.5   1   tail   tail   tail
+M1.a     pmos   5     0.5   1   fa     IN     tail
+M2.a     pmos   5     0.5   1   fb     VREF   tail
+M2.b     pmos   5     0.5   1   fb     VREF   tail
+M1.b     pmos   5     0.5   1   fa     IN     tail
+DUMB     pmos   5     0.5   1   tail   tail   tail
+MSA.a    nmos   80    8     10  fa     vbn    VSS
+MSB.a    nmos   80    8     10  fb     vbn    VSS
+MSB.b    nmos   80    8     10  fb     vbn    VSS
+MSA.b    nmos   80    8     10  fa     vbn    VSS
+MCA      nmos   40    4     8   OUT    vcn    fa
+MCB      nmos   40    4     8   db     vcn    fb
+MLCA     pmos   8     1     2   OUT    ga     pa
+MLA      pmos   4     2     1   pa     db     VDD
+MLB      pmos   4     2     1   pb     db     VDD
+MLCB     pmos   8     1     2   db     gb     pb
+MAA      pmos   16    1     4   ga     pa     VDD
+MAB      pmos   16    1     4   gb     pb     VDD
+MSGA     nmos   8     8     1   ga     vbn    VSS
+MSGB     nmos   8     8     1   gb     vbn    VSS
+MN       nmos   0.3   0.5   1   x      gn     IN
+MP       pmos   0.15  0.5   1   x      gp     IN
+INV1P    pmos   0.6   0.13  1   rb     RESET  VDD
+INV1N    nmos   0.3   0.13  1   rb     RESET  VSS
+INV2P    pmos   0.6   0.13  1   rd     rb     VDD
+INV2N    nmos   0.3   0.13  1   rd     rb     VSS
+INV3P    pmos   0.6   0.13  1   gp     rd     VDD
+INV3N    nmos   0.3   0.13  1   gp     rd     VSS
+MPU      pmos   0.3   0.13  1   gn     rb     VDD
+MPD      nmos   0.3   1     1   gn     rb     vlow
+MF2      nmos   0.25  1     1   VDD    IWEAK  vlow
+MS2      nmos   1     8     1   vlow   IBIAS  VSS
+MR.a     nmos   30    0.5   100 IWEAK  vweak  VREFB
+MR.b     nmos   30    0.5   100 IWEAK  vweak  VREFB
+MR.c     nmos   30    0.5   100 IWEAK  vweak  VREFB
+MR.d     nmos   30    0.5   100 IWEAK  vweak  VREFB
+MF       nmos   1     1     1   VDD    IWEAK  vweak
+MS       nmos   2     4     1   vweak  IBIAS  VSS
+RN       rhigh  0.5   34    20  IBIAS  -      vbn
+RP       rhigh  0.5   34    20  vbpd   -      vbp
+RZ       rhigh  0.5   33.5  2   cz     -      VSS
+R        rhigh  0.5   47    10  x      -      OUT
+CN       cmim   51    51    1   vbn    -      VSS
+CP       cmim   36    36    1   vbp    -      VDD
+CV       cmim   25.6  25.6  1   vcn    -      VSS
+CD       cmim   18    18    1   IWEAK  -      VSS
+CC       cmim   11    11    1   OUT    -      cz
+CGA      cmim   8.1   8.1   1   ga     -      VDD
+CGB      cmim   8.1   8.1   1   gb     -      VDD
+CG       cmim   8.1   8.1   1   gn     -      VSS
+CF       cmim   5.72  5.72  1   IN     -      OUT
+"""
+
+# Rows from top to bottom, each with its well tap net and its devices left to right
+# Every row has its wiring channel above it.
+ROWS = [
+    ("load", "VDD", "MP MLCA MLA MLB MLCB MAA MAB MT MPB MB3"),
+    ("pair", "tail", "CF DUMA M1.a M2.a M2.b M1.b DUMB"),
+    ("cascode", "VSS", "MN MR.a MR.b MR.c MR.d MF MS MCA MCB MNCB"),
+    ("sink", "VSS", "MSA.a MSB.a MSB.b MSA.b MSGA MSGB MB MB1 MS2 MF2 MPD"),
+    ("logic_p", "VDD", "MPU INV1P INV2P INV3P"),
+    ("logic_n", "VSS", "INV1N INV2N INV3N"),
+    ("resistor", None, "R RZ RN RP"),
+    ("capacitor", None, "CG CC CGA CGB CD CV CP CN"),
+]
+
+# Spine columns from the left; a net listed twice gets two columns
+SPINE = ["VSS", "IN", "VSS", "x", "OUT", "VREF", "tail", "fa", "fb"]
+SHIELDED = {"IN": "VSS"}
+PORTS = ["IN", "OUT", "VREF", "VREFB", "IWEAK", "IBIAS", "RESET", "VDD", "VSS"]
+
+# Pitches in um
+DEVICE_GAP = 2.5
+TRACK_PITCH = 0.8
+TRACK_WIDTH = 0.3
+COLUMN_PITCH = 1.0
+ROW_GAP = 3.0
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "Metal1": (8, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "NWell": (31, 0), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+
+def read_devices(text):
+    devices = {}
+    for line in text.strip().splitlines():
+        name, kind, w, l, ng, a, g, b = line.split()
+        devices[name] = dict(kind=kind, w=float(w), l=float(l), ng=int(ng), a=a, g=g, b=b)
+    return devices
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("preamp")
+        self.cell = self.top
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.cells = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.index[layer]).insert(
+            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, half):
+        self.box(layer, x - half, y - half, x + half, y + half)
+
+    def via(self, x, y, bottom, top):
+        # Stack vias from one metal up to another, with pads on every metal between
+        low, high = METALS.index(bottom), METALS.index(top)
+        for level in range(low, high):
+            self.square(VIAS[level], x, y, 0.095)
+        for level in range(low, high + 1):
+            self.square(METALS[level], x, y, 0.2)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cells[key]
+
+    def place(self, cell, x, y):
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+
+    def shapes_of(self, cell, layer):
+        found = set()
+        iterator = cell.begin_shapes_rec(self.index[layer])
+        while not iterator.at_end():
+            box = iterator.shape().dbbox().transformed(iterator.dtrans())
+            found.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
+            iterator.next()
+        return sorted(found)
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+# Pins are (net, x, y, layer): a vertical strap on that layer runs from (x, y) up to the net's track.
+def draw_mos(drawing, device, x, y):
+    kind = device["kind"]
+    cell = drawing.pcell(kind, dict(w=um(device["w"]), l=um(device["l"]), ng=str(device["ng"])))
+    drawing.place(cell, x, y)
+    strips = [box for box in drawing.shapes_of(cell, "Metal1")]
+    strips = sorted({box for box in strips if box[3] - box[1] > 0.1}, key=lambda box: box[0])
+    fingers = sorted(set(drawing.shapes_of(cell, "GatPoly")), key=lambda box: box[0])
+    pins = []
+
+    # Pad each diffusion strip for a via
+    top = 0.0
+    for number, (x0, y0, x1, y1) in enumerate(strips):
+        xc, yc = x + (x0 + x1) / 2, y + (y0 + y1) / 2
+        drawing.box("Metal1", xc - 0.125, yc - 0.19, xc + 0.125, yc + 0.19)
+        drawing.square("Via1", xc, yc, 0.095)
+        pins.append((device["b"] if number % 2 == 0 else device["a"], xc, yc - 0.145, "Metal2"))
+        top = max(top, y1, (y0 + y1) / 2 + 0.19)
+
+    # Join the gate fingers with a poly bar and contact it left of the device
+    gate_y = y + top + 0.4
+    gate_x = x - 0.55
+    for x0, y0, x1, y1 in fingers:
+        drawing.box("GatPoly", x + x0, y + y1 - 0.05, x + x1, gate_y + 0.2)
+    drawing.box("GatPoly", gate_x - 0.2, gate_y - 0.2, x + fingers[-1][2], gate_y + 0.2)
+    drawing.square("Cont", gate_x, gate_y, 0.08)
+    drawing.square("Metal1", gate_x, gate_y, 0.18)
+    drawing.via(gate_x, gate_y, "Metal1", "Metal2")
+    pins.append((device["g"], gate_x, gate_y - 0.145, "Metal2"))
+
+    right = x + cell.dbbox().right
+    return pins, right, gate_y + 0.2
+
+
+def draw_rhigh(drawing, device, x, y):
+    segments, length, pitch = device["ng"], device["l"], 2.5
+    cell = drawing.pcell("rhigh", dict(w=um(device["w"]), l=um(length)))
+    pads = {}
+    for number in range(segments):
+        left = x + number * pitch
+        drawing.place(cell, left, y + 0.61)
+        pads[number, "bottom"] = (left + 0.25, y + 0.61 - 0.28)
+        pads[number, "top"] = (left + 0.25, y + 0.61 + length + 0.28)
+
+    # Chain the segments in series, alternately at the top and the bottom
+    for number in range(segments - 1):
+        end = "top" if number % 2 == 0 else "bottom"
+        (xa, ya), (xb, _) = pads[number, end], pads[number + 1, end]
+        drawing.box("Metal1", xa - 0.23, ya - 0.13, xb + 0.23, ya + 0.13)
+    last = segments - 1
+    free = "bottom" if last % 2 == 1 else "top"
+
+    pins = []
+    for net, (xc, yc) in ((device["a"], pads[0, "bottom"]), (device["b"], pads[last, free])):
+        drawing.via(xc, yc, "Metal1", "Metal2")
+        pins.append((net, xc, yc - 0.145, "Metal2"))
+    return pins, x + last * pitch + 0.7, y + 0.61 + length + 0.61
+
+
+def draw_cmim(drawing, device, x, y):
+    width, length = device["w"], device["l"]
+    cell = drawing.pcell("cmim", dict(w=um(width), l=um(length)))
+    drawing.place(cell, x + 0.6, y + 0.6)
+    left, bottom = x + 0.6, y + 0.6
+    plate = drawing.shapes_of(cell, "TopMetal1")[0]
+    pins = [
+        (device["a"], left + plate[2] - 0.82, bottom + plate[3] - 1.0, "TopMetal1"),
+        (device["b"], left + 0.5, bottom + length, "Metal5"),
+    ]
+    return pins, x + width + 1.2, y + length + 1.2
+
+
+DRAWERS = {"nmos": draw_mos, "pmos": draw_mos, "rhigh": draw_rhigh, "cmim": draw_cmim}
+
+
+def strap_to_track(drawing, net, x, y, layer, track_y):
+    if layer == "Metal2":
+        drawing.box("Metal2", x - 0.1, y, x + 0.1, track_y + 0.145)
+        drawing.via(x, track_y, "Metal2", "Metal3")
+    elif layer == "Metal5":
+        drawing.box("Metal5", x - 0.5, y, x + 0.5, track_y + 0.5)
+        drawing.via(x, track_y, "Metal3", "Metal5")
+    else:
+        drawing.box("TopMetal1", x - 0.82, y, x + 0.82, track_y + 0.82)
+        drawing.square("TopVia1", x, track_y, 0.21)
+        drawing.square("Metal5", x, track_y, 0.5)
+        drawing.via(x, track_y, "Metal3", "Metal5")
+
+
+def track_order(nets):
+    order = []
+    for net in nets:
+        if net in SHIELDED and net not in order:
+            order = [SHIELDED[net], net, SHIELDED[net] + "#shield"] + order
+    return order + [net for net in nets if net not in order]
+
+
+def draw_rows(drawing, devices):
+    rows = []
+    for name, tap, members in ROWS:
+        drawing.cell = drawing.layout.create_cell("row_" + name)
+        x, height, pins, wells = 1.0, 0.0, [], []
+        for member in members.split():
+            device = devices[member]
+            found, right, top = DRAWERS[device["kind"]](drawing, device, x, 0.0)
+            pins += found
+            if device["kind"] == "pmos":
+                wells.append((x - 1.0, right + 0.3))
+            height = max(height, top)
+            x = right + DEVICE_GAP
+        rows.append(dict(name=name, tap=tap, cell=drawing.cell, pins=pins, wells=wells,
+                         height=height, width=x))
+    drawing.cell = drawing.top
+    return rows
+
+
+def build(output):
+    devices = read_devices(DEVICES)
+    drawing = Drawing()
+    rows = draw_rows(drawing, devices)
+
+    # Give a spine column to every net that leaves its channel
+    spine = list(SPINE)
+    seen = {}
+    for row in rows:
+        for net in {pin[0] for pin in row["pins"]}:
+            seen[net] = seen.get(net, 0) + 1
+        if row["tap"]:
+            seen[row["tap"]] = seen.get(row["tap"], 0) + 2
+    spine += sorted(net for net, count in seen.items() if count > 1 and net not in spine)
+    left = -(len(spine) * COLUMN_PITCH + 1.0)
+    columns = {}
+    for number, net in enumerate(spine):
+        columns.setdefault(net, []).append(left + 0.5 + number * COLUMN_PITCH)
+    reach = {net: [] for net in columns}
+
+    # Stack the rows downwards, each under its own channel
+    y = 0.0
+    tracks = {}
+    for row in rows:
+        nets = []
+        for pin in row["pins"]:
+            if pin[0] not in nets:
+                nets.append(pin[0])
+        order = track_order(nets)
+        channel_bottom = y - 0.8 - len(order) * TRACK_PITCH
+        origin = channel_bottom - 1.2 - row["height"]
+        drawing.place(row["cell"], 0.0, origin)
+
+        # Run one track per net and strap every pin up to it
+        for number, entry in enumerate(order):
+            net = entry.split("#")[0]
+            track_y = y - 0.8 - number * TRACK_PITCH
+            xs = [pin[1] for pin in row["pins"] if pin[0] == entry]
+            if not xs:
+                xs = [pin[1] for pin in row["pins"] if pin[0] in SHIELDED]
+            xs += columns.get(net, [])
+            drawing.box("Metal3", min(xs) - 0.3, track_y - TRACK_WIDTH / 2,
+                        max(xs) + 0.3, track_y + TRACK_WIDTH / 2)
+            for column in columns.get(net, []):
+                drawing.via(column, track_y, "Metal3", "Metal4")
+                reach[net].append(track_y)
+            tracks.setdefault(net, (min(xs), track_y))
+        for net, x, pin_y, layer in row["pins"]:
+            track_y = y - 0.8 - order.index(net) * TRACK_PITCH
+            strap_to_track(drawing, net, x, origin + pin_y, layer, track_y)
+
+        # Tap the well or substrate along the row and feed it from the spine
+        bottom = origin - 0.4
+        if row["tap"]:
+            kind = "ptap1" if row["tap"] == "VSS" else "ntap1"
+            tap_y = origin - 2.5
+            start, end = 1.0, row["width"] - DEVICE_GAP
+            if row["wells"]:
+                start, end = row["wells"][0][0] + 0.5, row["wells"][-1][1] - 0.5
+            width = round(end - start, 2)
+            drawing.place(drawing.pcell(kind, dict(w=um(width), l="1u")), start, tap_y)
+            column = columns[row["tap"]][0]
+            drawing.box("Metal1", column - 0.2, tap_y + 0.2, start + 1.0, tap_y + 0.8)
+            drawing.via(column, tap_y + 0.5, "Metal1", "Metal4")
+            reach[row["tap"]].append(tap_y + 0.5)
+            bottom = tap_y - 0.6
+            if kind == "ntap1":
+                drawing.box("NWell", start - 0.5, tap_y - 0.6, end + 0.5, origin + row["height"] + 0.4)
+        y = bottom - ROW_GAP
+
+    # Run each spine column over every track and tap of its net
+    for net, xs in columns.items():
+        for x in xs:
+            drawing.box("Metal4", x - 0.15, min(reach[net]) - 0.2, x + 0.15, max(reach[net]) + 0.2)
+
+    # Label the ports on their first track
+    for port in PORTS:
+        x, track_y = tracks[port]
+        drawing.box("Metal3.pin", x - 0.3, track_y - TRACK_WIDTH / 2, x + 0.7, track_y + TRACK_WIDTH / 2)
+        drawing.top.shapes(drawing.index["Metal3.text"]).insert(db.DText(port, db.DTrans(x + 0.2, track_y)))
+
+    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+    drawing.layout.write(output)
+    box = drawing.top.dbbox()
+    print(f"preamp: {box.width():.1f} x {box.height():.1f} um written to {output}")
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/preamp.gds")
