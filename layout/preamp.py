@@ -26,10 +26,14 @@ M2.a     pmos   5     0.5   1   fb     VREF   tail
 M2.b     pmos   5     0.5   1   fb     VREF   tail
 M1.b     pmos   5     0.5   1   fa     IN     tail
 DUMB     pmos   5     0.5   1   tail   tail   tail
-MSA.a    nmos   80    8     10  fa     vbn    VSS
-MSB.a    nmos   80    8     10  fb     vbn    VSS
-MSB.b    nmos   80    8     10  fb     vbn    VSS
-MSA.b    nmos   80    8     10  fa     vbn    VSS
+MSA.a    nmos   40    8     5   fa     vbn    VSS
+MSB.a    nmos   40    8     5   fb     vbn    VSS
+MSB.b    nmos   40    8     5   fb     vbn    VSS
+MSA.b    nmos   40    8     5   fa     vbn    VSS
+MSB.c    nmos   40    8     5   fb     vbn    VSS
+MSA.c    nmos   40    8     5   fa     vbn    VSS
+MSA.d    nmos   40    8     5   fa     vbn    VSS
+MSB.d    nmos   40    8     5   fb     vbn    VSS
 MCA      nmos   40    4     8   OUT    vcn    fa
 MCB      nmos   40    4     8   db     vcn    fb
 MLCA     pmos   8     1     2   OUT    ga     pa
@@ -52,10 +56,14 @@ MPU      pmos   0.3   0.13  1   gn     rb     VDD
 MPD      nmos   0.3   1     1   gn     rb     vlow
 MF2      nmos   0.25  1     1   VDD    IWEAK  vlow
 MS2      nmos   1     8     1   vlow   IBIAS  VSS
-MR.a     nmos   30    0.5   100 IWEAK  vweak  VREFB
-MR.b     nmos   30    0.5   100 IWEAK  vweak  VREFB
-MR.c     nmos   30    0.5   100 IWEAK  vweak  VREFB
-MR.d     nmos   30    0.5   100 IWEAK  vweak  VREFB
+MR.a     nmos   15    0.5   50  IWEAK  vweak  VREFB
+MR.b     nmos   15    0.5   50  IWEAK  vweak  VREFB
+MR.c     nmos   15    0.5   50  IWEAK  vweak  VREFB
+MR.d     nmos   15    0.5   50  IWEAK  vweak  VREFB
+MR.e     nmos   15    0.5   50  IWEAK  vweak  VREFB
+MR.f     nmos   15    0.5   50  IWEAK  vweak  VREFB
+MR.g     nmos   15    0.5   50  IWEAK  vweak  VREFB
+MR.h     nmos   15    0.5   50  IWEAK  vweak  VREFB
 MF       nmos   1     1     1   VDD    IWEAK  vweak
 MS       nmos   2     4     1   vweak  IBIAS  VSS
 RN       rhigh  0.5   34    20  IBIAS  -      vbn
@@ -78,10 +86,12 @@ CF       cmim   5.72  5.72  1   IN     -      OUT
 ROWS = [
     ("load", "VDD", "MP MLCA MLA MLB MLCB MAA MAB MT MPB MB3"),
     ("pair", "tail", "CF DUMA M1.a M2.a M2.b M1.b DUMB"),
-    ("cascode", "VSS", "MN MR.a MR.b MR.c MR.d MF MS MCA MCB MNCB"),
-    ("sink", "VSS", "MSA.a MSB.a MSB.b MSA.b MSGA MSGB MB MB1 MS2 MF2 MPD"),
+    ("cascode", "VSS", "MN MR.a MR.b MR.c MR.d MCA MCB"),
+    ("replica", "VSS", "MR.e MR.f MR.g MR.h MF MS MNCB"),
+    ("sink_a", "VSS", "MSA.a MSB.a MSB.b MSA.b MSGA MSGB"),
+    ("sink_b", "VSS", "MSB.c MSA.c MSA.d MSB.d MB MB1 MS2"),
     ("logic_p", "VDD", "MPU INV1P INV2P INV3P"),
-    ("logic_n", "VSS", "INV1N INV2N INV3N"),
+    ("logic_n", "VSS", "INV1N INV2N INV3N MPD MF2"),
     ("resistor", None, "R RZ RN RP"),
     ("capacitor", None, "CG CC CGA CGB CD CV CP CN"),
 ]
