@@ -10,8 +10,10 @@ sys.path.insert(0, os.path.join(KIT, "pycell4klayout-api", "source", "python"))
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # Devices as drawn, one PCell each, sizes in um
-# A schematic device drawn in several pieces repeats its name with a suffix;
-# LVS merges the parallel pieces back. Dummies have every terminal on one net.
+# A schematic device drawn in several pieces repeats its name with a suffix,
+# and LVS merges the parallel pieces back. Dummies have every terminal on one
+# net. A resistor gives its segment length and segment count in l and ng, and
+# a capacitor names its top plate first.
 #   name    kind   w     l     ng  d/top  g      s/bottom
 DEVICES = """
 MB       nmos   16    8     2   IBIAS  IBIAS  VSS
