@@ -60,6 +60,8 @@ let preamp_fold_a_v = v(xdut.xpre.xcore.fa)
 echo "preamp_fold_a_v = $&preamp_fold_a_v"
 let preamp_fold_b_v = v(xdut.xpre.xcore.fb)
 echo "preamp_fold_b_v = $&preamp_fold_b_v"
+let preamp_first_v = v(xdut.xpre.xcore.first)
+echo "preamp_first_v = $&preamp_first_v"
 * Preamp saturation margins, drain-source voltage over the saturation voltage
 let preamp_tail_margin_v = abs(@n.xdut.xpre.xcore.xmt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmt.nsg13_lv_pmos[vdss])
 echo "preamp_tail_margin_v = $&preamp_tail_margin_v"
@@ -79,12 +81,16 @@ let preamp_load_cascode_a_margin_v = abs(@n.xdut.xpre.xcore.xmlca.nsg13_lv_pmos[
 echo "preamp_load_cascode_a_margin_v = $&preamp_load_cascode_a_margin_v"
 let preamp_load_cascode_b_margin_v = abs(@n.xdut.xpre.xcore.xmlcb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmlcb.nsg13_lv_pmos[vdss])
 echo "preamp_load_cascode_b_margin_v = $&preamp_load_cascode_b_margin_v"
+let preamp_drive_margin_v = abs(@n.xdut.xpre.xcore.xmo.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmo.nsg13_lv_nmos[vdss])
+echo "preamp_drive_margin_v = $&preamp_drive_margin_v"
+let preamp_source_margin_v = abs(@n.xdut.xpre.xcore.xmop.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmop.nsg13_lv_pmos[vdss])
+echo "preamp_source_margin_v = $&preamp_source_margin_v"
 
 * Current through the feedback gate
 * Take it as the input device's gate current less the detector leakage, because
 * the gate's own channel current is too small to read from the voltage across
 * its series resistor.
-let gate_current = 1e12*(abs(@n.xdut.xpre.xcore.xm1.nsg13_lv_pmos[ige]) - 0.5e-12)
+let gate_current = 1e12*(abs(@n.xdut.xpre.xcore.xm2.nsg13_lv_pmos[ige]) - 0.5e-12)
 echo "gate_current_pa = $&gate_current"
 
 let gain_tail_v = v(VDD) - v(xdut.xgain.xamp.tail)

@@ -65,7 +65,10 @@ repeat 2
     let loop_phase = 180/pi*cph(loop)
     meas ac crossover when loop_db=0 fall=1
     meas ac phase_at_crossover find loop_phase when loop_db=0 fall=1
-    let pm_deg = 180 + phase_at_crossover
+    * wrap the margin into -180 to 180 degrees, because the unwrapped phase
+    * of the two-stage loop can start a turn away
+    let pm_raw = 180 + phase_at_crossover
+    let pm_deg = pm_raw - 360*floor((pm_raw + 180)/360)
     let crossover_mhz = crossover/1e6
     echo "reset at $mode V, Cdet $cdet"
     print crossover_mhz

@@ -1,6 +1,6 @@
 * Charge-sensitive preamplifier
 
-* folded-cascode amplifier core
+* two-stage amplifier core
 .subckt preamp_core INN INP OUT IBIAS VDD VSS
 * bias current in, 2 uA
 XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=16u l=8u ng=2
@@ -19,11 +19,18 @@ XMPB vbpd vbpd VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 XRP vbpd vbp VSS rhigh w=0.5u l=680u
 XCP vbp VDD cap_cmim w=36u l=36u
 
-* cascode gate, about 1 uA into a long diode, folding nodes near 0.2 V
+* NMOS cascode gate, about 1 uA into a long diode
 * The 1 pF holds it against VDD coupled through its PMOS source.
 XMB3 vcn vbp VDD VDD sg13_lv_pmos w=8u l=2u ng=1
-XMNCB vcn vcn VSS VSS sg13_lv_nmos w=1u l=7u ng=1
+XMNCB vcn vcn VSS VSS sg13_lv_nmos w=0.7u l=10u ng=1
 XCV vcn VSS cap_cmim w=25.6u l=25.6u
+
+* PMOS cascode gate, about 1 uA into a narrow diode
+* Its source-gate voltage exceeds the cascode's by the headroom the mirror
+* needs, and the capacitor ties it to VDD.
+XMSGA vcp vbn VSS VSS sg13_lv_nmos w=4u l=8u ng=1
+XMAA vcp vcp VDD VDD sg13_lv_pmos w=0.3u l=10u ng=1
+XCGA vcp VDD cap_cmim w=11.5u l=11.5u
 
 * tail, 28 uA, wide for headroom at slow_cold, long for VDD rejection
 XMT tail vbp VDD VDD sg13_lv_pmos w=192u l=2u ng=24
@@ -31,48 +38,43 @@ XMT tail vbp VDD VDD sg13_lv_pmos w=192u l=2u ng=24
 * Keep the input gate at 5 um2, so its tunnelling current into IN stays near
 * 23 pA at fast_hot. At L = 0.5 um the pair needs less source-gate voltage
 * than at L = 1 or 2 um, and draws less gate current for the same area.
-XM1 fa INN tail tail sg13_lv_pmos w=10u l=0.5u ng=2
-XM2 fb INP tail tail sg13_lv_pmos w=10u l=0.5u ng=2
+* The inverting input drives the diode side, so the first stage does not invert.
+XM1 fa INP tail tail sg13_lv_pmos w=10u l=0.5u ng=2
+XM2 fb INN tail tail sg13_lv_pmos w=10u l=0.5u ng=2
 
 * folding sinks, 20 uA each, long for output resistance and 1/f noise
 XMSA fa vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20
 XMSB fb vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20
 
 * NMOS cascodes, 6 uA each, long for output resistance
-XMCA OUT vcn fa VSS sg13_lv_nmos w=40u l=4u ng=8
-XMCB db vcn fb VSS sg13_lv_nmos w=40u l=4u ng=8
+XMCA first vcn fa VSS sg13_lv_nmos w=10u l=1u ng=2
+XMCB db vcn fb VSS sg13_lv_nmos w=10u l=1u ng=2
 
-* PMOS load, regulated cascode mirror
-* Each cascode gate is driven by a common-source PMOS that holds its mirror
-* drain one source-gate voltage under VDD. The load current then no longer
-* follows VDD through the PMOS output conductance, which the models read low.
-XMLA pa db VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-XMLB pb db VDD VDD sg13_lv_pmos w=4u l=2u ng=1
-XMLCA OUT ga pa VDD sg13_lv_pmos w=8u l=1u ng=2
-XMLCB db gb pb VDD sg13_lv_pmos w=8u l=1u ng=2
-XMAA ga pa VDD VDD sg13_lv_pmos w=16u l=1u ng=4
-XMAB gb pb VDD VDD sg13_lv_pmos w=16u l=1u ng=4
-XMSGA ga vbn VSS VSS sg13_lv_nmos w=8u l=8u ng=1
-XMSGB gb vbn VSS VSS sg13_lv_nmos w=8u l=8u ng=1
-* tie the cascode gates to VDD above the regulation bandwidth
-XCGA ga VDD cap_cmim w=8.1u l=8.1u
-XCGB gb VDD cap_cmim w=8.1u l=8.1u
+* PMOS load, wide-swing cascode mirror
+XMLA pa db VDD VDD sg13_lv_pmos w=4u l=3u ng=1
+XMLB pb db VDD VDD sg13_lv_pmos w=4u l=3u ng=1
+XMLCA first vcp pa VDD sg13_lv_pmos w=8u l=1u ng=2
+XMLCB db vcp pb VDD sg13_lv_pmos w=8u l=1u ng=2
 
-* compensation at the output
-* Put a zero near 4 MHz in the output load with 200 kohm in series. It cancels
-* the lag of the 1.4 Mohm reset path against the input capacitance, which
-* cost 15 to 30 degrees in reset.
-XCC OUT cz cap_cmim w=11u l=11u
-XRZ cz VSS VSS rhigh w=0.5u l=67u
+* output stage, 20 uA
+* The drive NMOS runs near 10 uA per square, so the first stage rests near
+* 0.5 V with headroom for both cascodes. The source's gate line is tied to
+* VDD, so its current does not follow the supply.
+XMO OUT first VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+XMOP OUT vbp VDD VDD sg13_lv_pmos w=136u l=2u ng=17
+
+* Miller compensation with a nulling resistor
+XCC OUT cz cap_cmim w=10u l=10u
+XRZ cz first VSS rhigh w=0.5u l=14u
 
 * estimated wire loads
 Cw_fa fa VSS 5f
 Cw_fb fb VSS 5f
 Cw_db db VSS 3f
+Cw_first first VSS 5f
 Cw_pa pa VSS 2f
 Cw_pb pb VSS 2f
-Cw_ga ga VSS 2f
-Cw_gb gb VSS 2f
+Cw_vcp vcp VSS 2f
 Cw_tail tail VSS 5f
 Cw_cz cz VSS 2f
 .ends preamp_core
