@@ -64,8 +64,10 @@ XMO OUT first VSS VSS sg13_lv_nmos w=4u l=2u ng=1
 XMOP OUT vbp VDD VDD sg13_lv_pmos w=136u l=2u ng=17
 
 * Miller compensation with a nulling resistor
+* About 60 kohm puts a zero near 17 MHz, whose lead holds the reset-mode
+* margin where the 1.4 Mohm reset path lags against Cdet at fast_hot.
 XCC OUT cz cap_cmim w=10u l=10u
-XRZ cz first VSS rhigh w=0.5u l=14u
+XRZ cz first VSS rhigh w=0.5u l=20u
 
 * estimated wire loads
 Cw_fa fa VSS 5f
