@@ -20,13 +20,15 @@ MB       nmos   16    8     2   IBIAS  IBIAS  VSS
 MB1      nmos   16    8     2   vbpd   vbn    VSS
 MPB      pmos   16    2     2   vbpd   vbpd   VDD
 MB3      pmos   8     2     1   vcn    vbp    VDD
-MNCB     nmos   1     7     1   vcn    vcn    VSS
+MNCB     nmos   0.7   10    1   vcn    vcn    VSS
+MSGA     nmos   4     8     1   vcp    vbn    VSS
+MAA      pmos   0.3   10    1   vcp    vcp    VDD
 MT       pmos   192   2     24  tail   vbp    VDD
 DUMA     pmos   5     0.5   1   tail   tail   tail
-M1.a     pmos   5     0.5   1   fa     IN     tail
-M2.a     pmos   5     0.5   1   fb     VREF   tail
-M2.b     pmos   5     0.5   1   fb     VREF   tail
-M1.b     pmos   5     0.5   1   fa     IN     tail
+M2.a     pmos   5     0.5   1   fb     IN     tail
+M1.a     pmos   5     0.5   1   fa     VREF   tail
+M1.b     pmos   5     0.5   1   fa     VREF   tail
+M2.b     pmos   5     0.5   1   fb     IN     tail
 DUMB     pmos   5     0.5   1   tail   tail   tail
 MSA.a    nmos   40    8     5   fa     vbn    VSS
 MSB.a    nmos   40    8     5   fb     vbn    VSS
@@ -36,16 +38,14 @@ MSB.c    nmos   40    8     5   fb     vbn    VSS
 MSA.c    nmos   40    8     5   fa     vbn    VSS
 MSA.d    nmos   40    8     5   fa     vbn    VSS
 MSB.d    nmos   40    8     5   fb     vbn    VSS
-MCA      nmos   40    4     8   OUT    vcn    fa
-MCB      nmos   40    4     8   db     vcn    fb
-MLCA     pmos   8     1     2   OUT    ga     pa
-MLA      pmos   4     2     1   pa     db     VDD
-MLB      pmos   4     2     1   pb     db     VDD
-MLCB     pmos   8     1     2   db     gb     pb
-MAA      pmos   16    1     4   ga     pa     VDD
-MAB      pmos   16    1     4   gb     pb     VDD
-MSGA     nmos   8     8     1   ga     vbn    VSS
-MSGB     nmos   8     8     1   gb     vbn    VSS
+MCA      nmos   10    1     2   first  vcn    fa
+MCB      nmos   10    1     2   db     vcn    fb
+MLCA     pmos   8     1     2   first  vcp    pa
+MLA      pmos   4     3     1   pa     db     VDD
+MLB      pmos   4     3     1   pb     db     VDD
+MLCB     pmos   8     1     2   db     vcp    pb
+MO       nmos   4     2     1   OUT    first  VSS
+MOP      pmos   136   2     17  OUT    vbp    VDD
 MN       nmos   0.3   0.5   1   x      gn     IN
 MP       pmos   0.15  0.5   1   x      gp     IN
 INV1P    pmos   0.6   0.13  1   rb     RESET  VDD
@@ -70,15 +70,14 @@ MF       nmos   1     1     1   VDD    IWEAK  vweak
 MS       nmos   2     4     1   vweak  IBIAS  VSS
 RN       rhigh  0.5   34    20  IBIAS  -      vbn
 RP       rhigh  0.5   34    20  vbpd   -      vbp
-RZ       rhigh  0.5   33.5  2   cz     -      VSS
+RZ       rhigh  0.5   5     4   cz     -      first
 R        rhigh  0.5   47    10  x      -      OUT
 CN       cmim   51    51    1   vbn    -      VSS
 CP       cmim   36    36    1   vbp    -      VDD
 CV       cmim   25.6  25.6  1   vcn    -      VSS
 CD       cmim   18    18    1   IWEAK  -      VSS
-CC       cmim   11    11    1   OUT    -      cz
-CGA      cmim   8.1   8.1   1   ga     -      VDD
-CGB      cmim   8.1   8.1   1   gb     -      VDD
+CC       cmim   10    10    1   OUT    -      cz
+CGA      cmim   11.5  11.5  1   vcp    -      VDD
 CG       cmim   8.1   8.1   1   gn     -      VSS
 CF       cmim   5.72  5.72  1   IN     -      OUT
 """
@@ -86,16 +85,16 @@ CF       cmim   5.72  5.72  1   IN     -      OUT
 # Rows from top to bottom, each with its well tap net and its devices left to right
 # Every row has its wiring channel above it.
 ROWS = [
-    ("load", "VDD", "MP MLCA MLA MLB MLCB MAA MAB MT MPB MB3"),
-    ("pair", "tail", "CF DUMA M1.a M2.a M2.b M1.b DUMB"),
-    ("cascode", "VSS", "MN MR.a MR.b MR.c MR.d MCA MCB"),
+    ("load", "VDD", "MP MOP MLCA MLA MLB MLCB MAA MT MPB MB3"),
+    ("pair", "tail", "CF DUMA M2.a M1.a M1.b M2.b DUMB"),
+    ("cascode", "VSS", "MN MR.a MR.b MR.c MR.d MO RZ CC MCA MCB"),
     ("replica", "VSS", "MR.e MR.f MR.g MR.h MF MS MNCB"),
-    ("sink_a", "VSS", "MSA.a MSB.a MSB.b MSA.b MSGA MSGB"),
+    ("sink_a", "VSS", "MSA.a MSB.a MSB.b MSA.b MSGA"),
     ("sink_b", "VSS", "MSB.c MSA.c MSA.d MSB.d MB MB1 MS2"),
     ("logic_p", "VDD", "MPU INV1P INV2P INV3P"),
     ("logic_n", "VSS", "INV1N INV2N INV3N MPD MF2"),
-    ("resistor", None, "R RZ RN RP"),
-    ("capacitor", None, "CG CC CGA CGB CD CV CP CN"),
+    ("resistor", None, "R RN RP"),
+    ("capacitor", None, "CG CGA CD CV CP CN"),
 ]
 
 # Spine columns from the left; a net listed twice gets two columns
