@@ -227,8 +227,15 @@ def draw_rhigh(drawing, device, x, y):
     last = segments - 1
     free = "bottom" if last % 2 == 1 else "top"
 
+    # Move a single segment's lower via out to its left, so the strap from it
+    # does not run over the upper via.
+    start = pads[0, "bottom"]
+    if segments == 1:
+        drawing.box("Metal1", start[0] - 0.9, start[1] - 0.13, start[0] + 0.23, start[1] + 0.13)
+        start = (start[0] - 0.7, start[1])
+
     pins = []
-    for net, (xc, yc) in ((device["a"], pads[0, "bottom"]), (device["b"], pads[last, free])):
+    for net, (xc, yc) in ((device["a"], start), (device["b"], pads[last, free])):
         drawing.via(xc, yc, "Metal1", "Metal2")
         pins.append((net, xc, yc - 0.145, "Metal2"))
     return pins, x + last * pitch + 0.7, y + 0.61 + length + 0.61
@@ -276,13 +283,17 @@ def draw_rows(drawing, devices):
     rows = []
     for name, tap, members in ROWS:
         drawing.cell = drawing.layout.create_cell("row_" + name)
-        x, height, pins, wells = 1.0, 0.0, [], []
+        x, height, pins, wells, previous = 1.0, 0.0, [], [], None
         for member in members.split():
             device = devices[member]
             found, right, top = DRAWERS[device["kind"]](drawing, device, x, 0.0)
             pins += found
             if device["kind"] == "pmos":
-                wells.append((x - 1.0, right + 0.3))
+                if wells and wells[-1][2] == previous:
+                    wells[-1] = (wells[-1][0], right + 0.3, member)
+                else:
+                    wells.append((x - 1.0, right + 0.3, member))
+            previous = member
             height = max(height, top)
             x = right + DEVICE_GAP
         rows.append(dict(name=name, tap=tap, cell=drawing.cell, pins=pins, wells=wells,
@@ -343,22 +354,25 @@ def build(output):
             strap_to_track(drawing, net, x, origin + pin_y, layer, track_y)
 
         # Tap the well or substrate along the row and feed it from the spine
+        # Each run of PMOS devices gets its own well, so a resistor between
+        # two runs stays on the substrate.
         bottom = origin - 0.4
         if row["tap"]:
             kind = "ptap1" if row["tap"] == "VSS" else "ntap1"
             tap_y = origin - 2.5
-            start, end = 1.0, row["width"] - DEVICE_GAP
+            spans = [(1.0, row["width"] - DEVICE_GAP)]
             if row["wells"]:
-                start, end = row["wells"][0][0] + 0.5, row["wells"][-1][1] - 0.5
-            width = round(end - start, 2)
-            drawing.place(drawing.pcell(kind, dict(w=um(width), l="1u")), start, tap_y)
+                spans = [(start + 0.5, end - 0.5) for start, end, _ in row["wells"]]
+            for start, end in spans:
+                width = round(end - start, 2)
+                drawing.place(drawing.pcell(kind, dict(w=um(width), l="1u")), start, tap_y)
+                if kind == "ntap1":
+                    drawing.box("NWell", start - 0.5, tap_y - 0.6, end + 0.5, origin + row["height"] + 0.4)
             column = columns[row["tap"]][0]
-            drawing.box("Metal1", column - 0.2, tap_y + 0.2, start + 1.0, tap_y + 0.8)
+            drawing.box("Metal1", column - 0.2, tap_y + 0.2, spans[-1][0] + 1.0, tap_y + 0.8)
             drawing.via(column, tap_y + 0.5, "Metal1", "Metal4")
             reach[row["tap"]].append(tap_y + 0.5)
             bottom = tap_y - 0.6
-            if kind == "ntap1":
-                drawing.box("NWell", start - 0.5, tap_y - 0.6, end + 0.5, origin + row["height"] + 0.4)
         y = bottom - ROW_GAP
 
     # Run each spine column over every track and tap of its net
