@@ -14,6 +14,10 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # and LVS merges the parallel pieces back. Dummies have every terminal on one
 # net. A resistor gives its segment length and segment count in l and ng, and
 # a capacitor names its top plate first.
+# A resistor in series with a source is one more rhigh line, with the device's
+# source renamed to the node between them, and its name beside the device in
+# ROWS. Between PMOS devices it splits the well. Keep its segments under 7 um
+# in the MOS rows, so the row does not grow.
 #   name    kind   w     l     ng  d/top  g      s/bottom
 DEVICES = """
 MB       nmos   16    8     2   IBIAS  IBIAS  VSS
