@@ -17,7 +17,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 # A resistor in series with a source is one more rhigh line, with the device's
 # source renamed to the node between them, and its name beside the device in
 # ROWS. Between PMOS devices it splits the well. Keep its segments under 7 um
-# in the MOS rows, so the row does not grow.
+# in the MOS rows, so the row does not grow. MN and MP list IN as their drain,
+# which puts it on the strip away from the gate strap.
 #   name    kind   w     l     ng  d/top  g      s/bottom
 DEVICES = """
 MB       nmos   16    8     2   IBIAS  IBIAS  VSS
@@ -50,8 +51,8 @@ MLB      pmos   4     3     1   pb     db     VDD
 MLCB     pmos   8     1     2   db     vcp    pb
 MO       nmos   4     2     1   OUT    first  VSS
 MOP      pmos   136   2     17  OUT    vbp    VDD
-MN       nmos   0.3   0.5   1   x      gn     IN
-MP       pmos   0.15  0.5   1   x      gp     IN
+MN       nmos   0.3   0.5   1   IN     gn     x
+MP       pmos   0.15  0.5   1   IN     gp     x
 INV1P    pmos   0.6   0.13  1   rb     RESET  VDD
 INV1N    nmos   0.3   0.13  1   rb     RESET  VSS
 INV2P    pmos   0.6   0.13  1   rd     rb     VDD
@@ -275,12 +276,14 @@ def strap_to_track(drawing, net, x, y, layer, track_y):
         drawing.via(x, track_y, "Metal3", "Metal5")
 
 
+# Put a shielded net at the foot of its channel, so its straps stay short
+# and no other strap runs beside them across the channel.
 def track_order(nets):
-    order = []
+    shielded = []
     for net in nets:
-        if net in SHIELDED and net not in order:
-            order = [SHIELDED[net], net, SHIELDED[net] + "#shield"] + order
-    return order + [net for net in nets if net not in order]
+        if net in SHIELDED and net not in shielded:
+            shielded = [SHIELDED[net], net, SHIELDED[net] + "#shield"] + shielded
+    return [net for net in nets if net not in shielded] + shielded
 
 
 def draw_rows(drawing, devices):
