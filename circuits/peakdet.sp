@@ -16,8 +16,8 @@ XMD B OFF B VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 $ dummy, half the switch area
 
 * PMOS buffer of a held capacitor
 .subckt peakdet_buffer IN OUT PBIAS VDD VSS
-XMsrc OUT PBIAS VDD VDD sg13_lv_pmos w=10u l=1u ng=2 $ 5 uA source, 6 kohm out against the diffamp's 250 kohm
-XMfol VSS IN OUT OUT sg13_lv_pmos w=32u l=1u ng=8 $ bulk on source, weak inversion for 7 kohm out, 32 um2 for 1 mV offset sigma
+XMsrc OUT PBIAS VDD VDD sg13_lv_pmos w=8u l=2u ng=2 $ 5 uA, low gm so that its mismatch hardly moves OUT, 0.2 V saturation
+XMfol VSS IN OUT OUT sg13_lv_pmos w=64u l=1u ng=16 $ bulk on source, weak inversion for 7 kohm out, 64 um2 for 0.28 mV offset sigma
 .ends peakdet_buffer
 
 * clear switch with a dummy on each side
@@ -33,7 +33,7 @@ XMDb B OFF B VSS sg13_lv_nmos w=0.25u l=0.13u ng=1 $ half-size dummy
 * bias
 XMref IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ 2 uA reference diode, same length as the sink
 XMpcopy PBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ 2 uA into the PMOS diode
-XMpdiode PBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ PMOS reference, 2 uA
+XMpdiode PBIAS PBIAS VDD VDD sg13_lv_pmos w=3.2u l=2u ng=1 $ PMOS reference, 2 uA, same length as the sources
 
 * low-pass in front of the follower
 * Three 40 kohm and 1 pF sections cut the shaper's 20 MHz supply residue by
