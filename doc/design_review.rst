@@ -108,3 +108,180 @@ Second review of the plan
      - moderate
      - The STROBE edge must come between 20 ns before and 30 ns after the start of the charge (README, Ports).
      - ``strobe_window`` at every corner, with the ``strobe_window`` row.
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was simulated again block by block at the corners of the limits file. The findings and their fixes are below. Where a row is still missed, its figure is in ``signoff/pending`` and the README's results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - At every reset release the feedback gate's NMOS dumped its channel charge on Cf (2.3 fC at tt), so the preamplifier stepped 21 to 72 mV, the shaper rested 0.25 V high and every event carried a pedestal of about -11 mV.
+     - serious
+     - Minimal gate NMOS behind the 1.4 Mohm rhigh. Its gate is released by a 125 nA sink into its own follower copy of VWEAK, a ramp of about 1.2 V/us. The remaining step is mostly the move of the output from its reset level to its rest level, where the gate carries the DC current at IN.
+     - ``arrival`` (release_step and arrival_spread rows, pedestal), ``preamp_cdet``.
+   * - 13
+     - The input device's gate current flows into IN, and a large device shortened the feedback time constant at fast_hot.
+     - serious
+     - Input pair of 5 um2 a device at L = 0.5 um, which draws about 20 pA at fast_hot (Cf UT / I is 22 times the 3.15 us between freeze and hold). I0 is IWEAK/400, about 25 pA.
+     - ``levels`` prints gate_current_pa at every corner and crossing.
+   * - 14
+     - enc_2us was 390 e- at tt: input pair 312 e-, bias block 210 e-, folding sinks 65 e-.
+     - serious
+     - Bias lines into the preamplifier filtered, VX filtered ahead of its buffer, VREF filter of 20 Mohm with 15 pF, long folding sinks. The bias block's share fell to about 31 e- at tt. The input pair's 1/f noise, bounded by its gate current, is the rest.
+     - ``noise``, whose log lists device totals grouped by block.
+   * - 15
+     - The preamplifier had 48 dB of open-loop gain, which gave cdet_gain_shift 6.5 %.
+     - serious
+     - Two-stage preamplifier: folded cascode resting near 0.5 V, then an NMOS common-source output stage with Miller compensation and a lead resistor for reset mode.
+     - ``stability_preamp`` prints open_loop_db and pm_deg in both modes, ``cdet``, ``preamp_cdet``.
+   * - 16
+     - 100 kHz ripple reached the held level through the bias block's level mirror and the preamplifier's load, and at 1 MHz the difference amplifier passed 0.57 of VDD.
+     - serious
+     - Bias mirror gate lines filtered to VDD, double cascodes on the level current, VX filtered. The difference amplifier is two matched op-amps with a shared gain resistor, so VDD cancels in OUT - OUTREF. The preamplifier's own supply path is still open.
+     - ``psrr`` (psrr_band row and each block's transfer), ``ripple`` (supply_ripple row).
+   * - 17
+     - offset_sigma was 6.65 mV, the ratio of 2.8 multiplying everything behind the switches.
+     - moderate
+     - Gain of 2.35 behind the switches, follower in its own well so it passes about 0.91, contributors split in the back end.
+     - ``offset``, 30 samples.
+   * - 18
+     - A pile-up cost 13.7 us of dead time, because a strobe during the peak count also forced a purge.
+     - moderate
+     - A strobe seen during the peak count marks a pile-up only. The reset after hold removes its charge. Dead times are in the README's sequence section.
+     - ``event`` (piled-up pair on the 0.5 us range). The sweep of strobes across every state belongs to the logic bench, which is not built yet.
+   * - 19
+     - The held level rose 0.9 mV (tt) and 1.8 mV (slow_cold) during VALID.
+     - moderate
+     - The difference amplifier was still settling. The new amplifier settles within the settle count at tt.
+     - ``event`` prints valid_change_mv for each event (valid_flatness row).
+   * - 20
+     - The follower rested at 0.103 V at fast_hot and the preamplifier's PMOS cascode gate was starved.
+     - moderate
+     - Follower replica with a PTAT lift and its bulk on its source like the follower. Saturation margins of the preamplifier and of the bias level sinks are printed.
+     - ``levels`` at the corners and crossings (``doc/levels.rst``).
+   * - 21
+     - Each rippled event was compared with a ripple-free twin at another time after READY.
+     - minor
+     - The run without ripple has the same hits at the same times.
+     - ``ripple``.
+
+Review of the plan for the second cut
+-------------------------------------
+
+Before the second cut, the plan of its changes was read against the specification, the first cut and the kit's model files, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - An input device of 10 um2 at L = 2 um runs in strong inversion at 15 to 30 uA, puts the tail in triode at slow_cold and draws more gate current.
+     - serious
+     - Input pair at L = 0.5 um, 5 um2 a device, in weak inversion.
+     - ``levels`` (margins and gate current), ``noise``.
+   * - 23
+     - I0 does not limit the current into IN, so the feedback resistance is UT/(I0 - I) around the rest and the output rests off VREF by UT ln(I0/(I0 - I)).
+     - serious
+     - I0 about 25 pA against 20 pA at fast_hot. The rest offset is part of the release step and stays open.
+     - ``levels`` (preamp output against VREF), ``arrival``.
+   * - 24
+     - A dummy on IN injects its charge after the main device is off, and its gate at VDD couples supply onto IN.
+     - serious
+     - No dummy on IN. The release ramp ends on its own copy of VWEAK.
+     - ``arrival``, ``psrr``.
+   * - 25
+     - An event right after READY on the 0.5 us range can still see the tail of the release ramp, which lasts 0.6 to 0.85 us of the 1.2 us recover count.
+     - moderate
+     - Not changed. The recover counts are kept until the release step is met, because a longer count moves every bench's hit times.
+     - ``linearity_500ns`` (events 0.3 us after READY), ``arrival`` on the 2 us range. Listed as open.
+   * - 26
+     - The preamplifier's matched difference amplifier does not cancel the main amplifier's own supply error.
+     - moderate
+     - Both amplifiers identical, each with its own small supply transfer.
+     - ``psrr``.
+   * - 27
+     - The freeze latch and the pile-up toggle both sample READY on the STROBE edge, so a strobe inside READY's setup window could be caught by neither.
+     - minor
+     - Not changed yet. Belongs to the logic bench with STROBE swept across the READY edge.
+     - ``logic_bench`` (not built, listed in ``signoff/pending``).
+   * - 28
+     - The VREF filter's bypass at power-up: the buffer charges the filters slowly at slow_cold.
+     - moderate
+     - RST_N stays low until 20 us after VDD reaches 1.08 V, and BYPASS is high while RST_N is low, so the filters charge for 22 us or more before the bypass opens.
+     - ``powerup`` (vref_release row at every corner).
+
+Review of the changed architecture
+----------------------------------
+
+The second cut changed the difference amplifier, the follower and the bias block, and proposed a two-stage preamplifier. The changes were read against the circuits and the kit's model, rule and LVS files, by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - With the follower's body effect gone and the preamplifier's gain restored, the channel gain reaches about 223 mV/fC at tt and 247 at fast_hot.
+     - serious
+     - The channel gain is re-centred with the difference amplifier's gain resistor once the preamplifier is final.
+     - ``linearity_*`` and ``event`` at fast_hot.
+   * - 30
+     - The bias level sink went into triode at slow_cold, because its cascode took the room under vcpm.
+     - serious
+     - The sink's cascode is removed (the loop that sets its source already fixes its current) and the master's drop is three quarters of what it was. The sink has 0.109 V of margin at slow_cold.
+     - ``levels`` prints bias_level_sink_margin_v and the master's margins.
+   * - 31
+     - Each op-amp of the difference amplifier has about 1.3 mV of offset sigma, which counts 2.35 times into OUT - OUTREF.
+     - serious
+     - Larger input pairs and loads in the difference amplifier, split recorded.
+     - ``offset``, 30 samples.
+   * - 32
+     - In bypass the VREF buffer charges two 15 pF filters, which takes about 30 us at slow_cold.
+     - moderate
+     - Covered by the RST_N rule of finding 28.
+     - ``powerup`` at every corner, ``startup``.
+   * - 33
+     - A two-stage preamplifier with plain Miller compensation has too little margin in reset mode, and a PMOS output stage passes VDD to OUT above the dominant pole.
+     - moderate
+     - NMOS output stage whose PMOS source takes its gate from a line tied to VDD, with a lead resistor in series with the Miller capacitor.
+     - ``stability_preamp`` in reset mode at every corner, ``psrr``.
+   * - 34
+     - The follower replica kept its bulk on VSS, so FOL sat 0.05 to 0.08 V higher than designed.
+     - moderate
+     - The replica's bulk is on its source, like the follower.
+     - ``levels``.
+   * - 35
+     - The 10 Mohm bias line filter carries the mirrors' gate current, about 4.5 mV of drop at fast_hot.
+     - minor
+     - Not changed. Block currents read about 5 % low at fast_hot, within the levels table.
+     - ``levels``, ``power``.
+   * - 36
+     - The isolation junctions of the follower's well are not in the schematic.
+     - minor
+     - Not changed yet. The back end is not drawn, and its well junction to the substrate adds about 30 fF to FOL.
+     - Listed as open with the back end's layout.
+   * - 37
+     - The difference amplifier's PMOS bias mirror drew 2 uA for nothing.
+     - minor
+     - Removed where unused.
+     - ``power``.
+
+Checked and found sound in this review: the output swing at slow_cold for a full-scale event, the resistor mismatch of the new difference amplifier (gain only), the supply cancellation between its two amplifiers, settling within the settle count, the isolated p-well (the kit has it, with its own LVS layer), rhigh drawn over a VDD n-well, the core cascodes at slow_cold, the BYPASS release injection, and the new pile-up and purge rule.
