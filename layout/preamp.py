@@ -104,6 +104,11 @@ ROWS = [
 
 # Spine columns from the left; a net listed twice gets two columns
 SPINE = ["VSS", "IN", "VSS", "x", "OUT", "VREF", "tail", "fa", "fb"]
+
+# Put the NMOS gate line last, next to the rows, with an empty slot (None)
+# before it. Beside the gp column it took a 60 mV kick from the release edge
+# and held the feedback gate open into the hit, which cost gain at slow_cold.
+SPINE_END = [None, "gn"]
 SHIELDED = {"IN": "VSS"}
 PORTS = ["IN", "OUT", "VREF", "VREFB", "IWEAK", "IBIAS", "RESET", "VDD", "VSS"]
 
@@ -322,11 +327,14 @@ def build(output):
             seen[net] = seen.get(net, 0) + 1
         if row["tap"]:
             seen[row["tap"]] = seen.get(row["tap"], 0) + 2
-    spine += sorted(net for net, count in seen.items() if count > 1 and net not in spine)
+    spine += sorted(net for net, count in seen.items()
+                    if count > 1 and net not in spine and net not in SPINE_END)
+    spine += SPINE_END
     left = -(len(spine) * COLUMN_PITCH + 1.0)
     columns = {}
     for number, net in enumerate(spine):
-        columns.setdefault(net, []).append(left + 0.5 + number * COLUMN_PITCH)
+        if net:
+            columns.setdefault(net, []).append(left + 0.5 + number * COLUMN_PITCH)
     reach = {net: [] for net in columns}
 
     # Stack the rows downwards, each under its own channel
