@@ -110,6 +110,10 @@ SPINE = ["VSS", "IN", "VSS", "x", "OUT", "VREF", "tail", "fa", "fb"]
 # and held the feedback gate open into the hit, which cost gain at slow_cold.
 SPINE_END = [None, "gn"]
 SHIELDED = {"IN": "VSS"}
+
+# Draw the feedback gate against the top of its row. At the foot of a tall
+# row its IN and x straps ran side by side up to the channel for 14 um.
+RAISED = {"MN", "MP"}
 PORTS = ["IN", "OUT", "VREF", "VREFB", "IWEAK", "IBIAS", "RESET", "VDD", "VSS"]
 
 # Pitches in um
@@ -294,11 +298,23 @@ def track_order(nets):
 def draw_rows(drawing, devices):
     rows = []
     for name, tap, members in ROWS:
+        # Measure the row once in a scratch cell, to find the top for raised devices
+        drawing.cell = drawing.layout.create_cell("scratch")
+        tops = {}
+        x = 1.0
+        for member in members.split():
+            device = devices[member]
+            _, right, tops[member] = DRAWERS[device["kind"]](drawing, device, x, 0.0)
+            x = right + DEVICE_GAP
+        drawing.layout.delete_cell(drawing.cell.cell_index())
+        ceiling = max(tops.values())
+
         drawing.cell = drawing.layout.create_cell("row_" + name)
         x, height, pins, wells, previous = 1.0, 0.0, [], [], None
         for member in members.split():
             device = devices[member]
-            found, right, top = DRAWERS[device["kind"]](drawing, device, x, 0.0)
+            lift = ceiling - tops[member] if member in RAISED else 0.0
+            found, right, top = DRAWERS[device["kind"]](drawing, device, x, lift)
             pins += found
             if device["kind"] == "pmos":
                 if wells and wells[-1][2] == previous:
