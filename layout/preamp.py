@@ -104,7 +104,16 @@ ROWS = [
 
 # Spine columns from the left; a net listed twice gets two columns
 SPINE = ["VSS", "IN", "VSS", "x", "OUT", "VREF", "tail", "fa", "fb"]
+
+# Put the NMOS gate line last, next to the rows, with an empty slot (None)
+# before it. Beside the gp column it took a 60 mV kick from the release edge
+# and held the feedback gate open into the hit, which cost gain at slow_cold.
+SPINE_END = [None, "gn"]
 SHIELDED = {"IN": "VSS"}
+
+# Draw the feedback gate against the top of its row. At the foot of a tall
+# row its IN and x straps ran side by side up to the channel for 14 um.
+RAISED = {"MN", "MP"}
 PORTS = ["IN", "OUT", "VREF", "VREFB", "IWEAK", "IBIAS", "RESET", "VDD", "VSS"]
 
 # Pitches in um
@@ -289,11 +298,23 @@ def track_order(nets):
 def draw_rows(drawing, devices):
     rows = []
     for name, tap, members in ROWS:
+        # Measure the row once in a scratch cell, to find the top for raised devices
+        drawing.cell = drawing.layout.create_cell("scratch")
+        tops = {}
+        x = 1.0
+        for member in members.split():
+            device = devices[member]
+            _, right, tops[member] = DRAWERS[device["kind"]](drawing, device, x, 0.0)
+            x = right + DEVICE_GAP
+        drawing.layout.delete_cell(drawing.cell.cell_index())
+        ceiling = max(tops.values())
+
         drawing.cell = drawing.layout.create_cell("row_" + name)
         x, height, pins, wells, previous = 1.0, 0.0, [], [], None
         for member in members.split():
             device = devices[member]
-            found, right, top = DRAWERS[device["kind"]](drawing, device, x, 0.0)
+            lift = ceiling - tops[member] if member in RAISED else 0.0
+            found, right, top = DRAWERS[device["kind"]](drawing, device, x, lift)
             pins += found
             if device["kind"] == "pmos":
                 if wells and wells[-1][2] == previous:
@@ -322,11 +343,14 @@ def build(output):
             seen[net] = seen.get(net, 0) + 1
         if row["tap"]:
             seen[row["tap"]] = seen.get(row["tap"], 0) + 2
-    spine += sorted(net for net, count in seen.items() if count > 1 and net not in spine)
+    spine += sorted(net for net, count in seen.items()
+                    if count > 1 and net not in spine and net not in SPINE_END)
+    spine += SPINE_END
     left = -(len(spine) * COLUMN_PITCH + 1.0)
     columns = {}
     for number, net in enumerate(spine):
-        columns.setdefault(net, []).append(left + 0.5 + number * COLUMN_PITCH)
+        if net:
+            columns.setdefault(net, []).append(left + 0.5 + number * COLUMN_PITCH)
     reach = {net: [] for net in columns}
 
     # Stack the rows downwards, each under its own channel
