@@ -73,6 +73,8 @@ let preamp_cascode_a_margin_v = abs(@n.xdut.xpre.xcore.xmca.nsg13_lv_nmos[vds]) 
 echo "preamp_cascode_a_margin_v = $&preamp_cascode_a_margin_v"
 let preamp_cascode_b_margin_v = abs(@n.xdut.xpre.xcore.xmcb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmcb.nsg13_lv_nmos[vdss])
 echo "preamp_cascode_b_margin_v = $&preamp_cascode_b_margin_v"
+let preamp_cascode_b2_margin_v = abs(@n.xdut.xpre.xcore.xmcb2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmcb2.nsg13_lv_nmos[vdss])
+echo "preamp_cascode_b2_margin_v = $&preamp_cascode_b2_margin_v"
 let preamp_load_a_margin_v = abs(@n.xdut.xpre.xcore.xmla.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmla.nsg13_lv_pmos[vdss])
 echo "preamp_load_a_margin_v = $&preamp_load_a_margin_v"
 let preamp_load_b_margin_v = abs(@n.xdut.xpre.xcore.xmlb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmlb.nsg13_lv_pmos[vdss])

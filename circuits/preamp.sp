@@ -16,12 +16,16 @@ XMB1 vbpd vbn VSS VSS sg13_lv_nmos w=16u l=8u ng=2
 XMPB vbpd vbpd VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 
 * filter the tail gate line to VDD
+* 8 pF holds vbp to VDD against the gate-drain overlap of the tail and of
+* XMOP, which left 2.5 % of the ripple on the line with 2 pF.
 XRP vbpd vbp VSS rhigh w=0.5u l=680u
-XCP vbp VDD cap_cmim w=36u l=36u
+XCP vbp VDD cap_cmim w=72u l=72u
 
 * NMOS cascode gate, about 1 uA into a long diode
 * The 1 pF holds it against VDD coupled through its PMOS source.
-XMB3 vcn vbp VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+XMB3 vcn2 vbp VDD VDD sg13_lv_pmos w=8u l=2u ng=1
+* one resistor drop above vcn for the second cascode
+XRCN vcn2 vcn VSS rhigh w=0.5u l=45u
 XMNCB vcn vcn VSS VSS sg13_lv_nmos w=0.7u l=10u ng=1
 XCV vcn VSS cap_cmim w=25.6u l=25.6u
 
@@ -48,7 +52,11 @@ XMSB fb vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20
 
 * NMOS cascodes, 6 uA each, long for output resistance
 XMCA first vcn fa VSS sg13_lv_nmos w=10u l=1u ng=2
-XMCB db vcn fb VSS sg13_lv_nmos w=10u l=1u ng=2
+XMCB dbm vcn fb VSS sg13_lv_nmos w=10u l=1u ng=2
+* Second cascode on the diode side only. The mirror's diode node follows VDD,
+* and one cascode passed 3 % of it to fb, where the sink turned it into an
+* unbalanced current. The output side rests at first and needs none.
+XMCB2 db vcn2 dbm VSS sg13_lv_nmos w=10u l=1u ng=2
 
 * PMOS load, wide-swing cascode mirror
 XMLA pa db VDD VDD sg13_lv_pmos w=4u l=3u ng=1
