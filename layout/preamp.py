@@ -24,7 +24,7 @@ DEVICES = """
 MB       nmos   16    8     2   IBIAS  IBIAS  VSS
 MB1      nmos   16    8     2   vbpd   vbn    VSS
 MPB      pmos   16    2     2   vbpd   vbpd   VDD
-MB3      pmos   8     2     1   vcn    vbp    VDD
+MB3      pmos   8     2     1   vcn2   vbp    VDD
 MNCB     nmos   0.7   10    1   vcn    vcn    VSS
 MSGA     nmos   4     8     1   vcp    vbn    VSS
 MAA      pmos   0.3   10    1   vcp    vcp    VDD
@@ -44,7 +44,8 @@ MSA.c    nmos   40    8     5   fa     vbn    VSS
 MSA.d    nmos   40    8     5   fa     vbn    VSS
 MSB.d    nmos   40    8     5   fb     vbn    VSS
 MCA      nmos   10    1     2   first  vcn    fa
-MCB      nmos   10    1     2   db     vcn    fb
+MCB      nmos   10    1     2   dbm    vcn    fb
+MCB2     nmos   10    1     2   db     vcn2   dbm
 MLCA     pmos   8     1     2   first  vcp    pa
 MLA      pmos   4     3     1   pa     db     VDD
 MLB      pmos   4     3     1   pb     db     VDD
@@ -77,8 +78,9 @@ RN       rhigh  0.5   34    20  IBIAS  -      vbn
 RP       rhigh  0.5   34    20  vbpd   -      vbp
 RZ       rhigh  0.5   5     4   cz     -      first
 R        rhigh  0.5   47    10  x      -      OUT
+RCN      rhigh  0.5   45    1   vcn2   -      vcn
 CN       cmim   51    51    1   vbn    -      VSS
-CP       cmim   36    36    1   vbp    -      VDD
+CP       cmim   72    72    1   vbp    -      VDD
 CV       cmim   25.6  25.6  1   vcn    -      VSS
 CD       cmim   18    18    1   IWEAK  -      VSS
 CC       cmim   10    10    1   OUT    -      cz
@@ -92,13 +94,13 @@ CF       cmim   5.72  5.72  1   IN     -      OUT
 ROWS = [
     ("load", "VDD", "MP MOP MLCA MLA MLB MLCB MAA MT MPB MB3"),
     ("pair", "tail", "CF DUMA M2.a M1.a M1.b M2.b DUMB"),
-    ("cascode", "VSS", "MN MR.a MR.b MR.c MR.d MO RZ CC MCA MCB"),
+    ("cascode", "VSS", "MN MR.a MR.b MR.c MR.d MO RZ CC MCA MCB MCB2"),
     ("replica", "VSS", "MR.e MR.f MR.g MR.h MF MS MNCB"),
     ("sink_a", "VSS", "MSA.a MSB.a MSB.b MSA.b MSGA"),
     ("sink_b", "VSS", "MSB.c MSA.c MSA.d MSB.d MB MB1 MS2"),
     ("logic_p", "VDD", "MPU INV1P INV2P INV3P"),
     ("logic_n", "VSS", "INV1N INV2N INV3N MPD MF2"),
-    ("resistor", None, "R RN RP"),
+    ("resistor", None, "R RN RP RCN"),
     ("capacitor", None, "CG CGA CD CV CP CN"),
 ]
 
