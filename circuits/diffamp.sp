@@ -5,14 +5,14 @@
 XMtail TAIL NBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=3 $ 6 uA, three times the reference, for a 4 MHz loop at slow_cold
 XMinp D2 INP TAIL VSS sg13_lv_nmos w=80u l=2u ng=16 $ weak inversion, 160 um2 for 0.31 mV offset sigma
 XMinn D1 INN TAIL VSS sg13_lv_nmos w=80u l=2u ng=16 $ matched to XMinp
-XMload1 D1 D1 VDD VDD sg13_lv_pmos w=16u l=4u ng=2 $ mirror load, weak inversion for a low VSG and input headroom, 64 um2
-XMload2 D2 D1 VDD VDD sg13_lv_pmos w=16u l=4u ng=2 $ matched to XMload1
-XMdrive OUT D2 VDD VDD sg13_lv_pmos w=40u l=2u ng=10 $ five times the load's W/L, for the sink's 16 uA at the load's VSG
-XMsink OUT NBIAS VSS VSS sg13_lv_nmos w=16u l=1u ng=8 $ 16 uA, output pole above twice the common-mode crossover
+XMload1 D1 D1 VDD VDD sg13_lv_pmos w=8u l=2u ng=2 $ mirror load, 16 um2, its pole at D1 well above the common-mode crossover
+XMload2 D2 D1 VDD VDD sg13_lv_pmos w=8u l=2u ng=2 $ matched to XMload1
+XMdrive OUT D2 VDD VDD sg13_lv_pmos w=30u l=1u ng=6 $ 7.5 times the load's W/L for the sink's current, short for a small gate load on D2
+XMsink OUT NBIAS VSS VSS sg13_lv_nmos w=24u l=1u ng=12 $ 24 uA, output pole against the 2 pF pin load above the common-mode crossover
 
 * compensation
 XCc CZ OUT cap_cmim w=37u l=37u $ 2 pF Miller capacitor, 60 degrees at fast_hot
-XRz D2 CZ VSS rhigh w=1u l=6.6u $ 10 kohm, twice 1/gm of XMdrive for a left-half-plane zero
+XRz D2 CZ VSS rhigh w=1u l=6.6u $ 10 kohm, about three times 1/gm of XMdrive for a left-half-plane zero
 
 * estimated wire loads
 Cw_d2 D2 VSS 2f
