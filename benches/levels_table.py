@@ -21,6 +21,7 @@ LEVELS = [
     ("voref_v", "VOREF, output reference"),
     ("vweak_v", "VWEAK, feedback gate between events"),
     ("preamp_in_v", "preamp input IN"),
+    ("preamp_first_v", "preamp first stage"),
     ("preamp_out_v", "preamp output"),
     ("gain_out_v", "gain-stage output"),
     ("shaper_mid_v", "shaper, first biquad"),
@@ -30,14 +31,31 @@ LEVELS = [
     ("base_v", "baseline sample"),
     ("out_v", "OUT"),
     ("outref_v", "OUTREF"),
+    ("gate_current_pa", "DC current through the feedback gate (pA)"),
     ("preamp_tail_v", "preamp tail, headroom to VDD"),
-    ("preamp_fold_a_v", "preamp folding sink A"),
-    ("preamp_fold_b_v", "preamp folding sink B"),
+    ("preamp_fold_a_v", "preamp folding node A"),
+    ("preamp_fold_b_v", "preamp folding node B"),
+    ("preamp_tail_margin_v", "preamp tail, saturation margin"),
+    ("preamp_sink_a_margin_v", "preamp sink A, saturation margin"),
+    ("preamp_sink_b_margin_v", "preamp sink B, saturation margin"),
+    ("preamp_cascode_a_margin_v", "preamp NMOS cascode A, saturation margin"),
+    ("preamp_cascode_b_margin_v", "preamp NMOS cascode B, saturation margin"),
+    ("preamp_cascode_b2_margin_v", "preamp second NMOS cascode B, saturation margin"),
+    ("preamp_load_a_margin_v", "preamp PMOS mirror A, saturation margin"),
+    ("preamp_load_b_margin_v", "preamp PMOS mirror B, saturation margin"),
+    ("preamp_load_cascode_a_margin_v", "preamp PMOS cascode A, saturation margin"),
+    ("preamp_load_cascode_b_margin_v", "preamp PMOS cascode B, saturation margin"),
+    ("preamp_drive_margin_v", "preamp output NMOS, saturation margin"),
+    ("preamp_source_margin_v", "preamp output PMOS source, saturation margin"),
+    ("bias_level_sink_margin_v", "bias level sink, saturation margin"),
+    ("bias_master_margin_v", "bias level master, saturation margin"),
+    ("bias_master_cascode_margin_v", "bias level master cascode, saturation margin"),
+    ("bias_ptat_sink_margin_v", "bias PTAT sink, saturation margin"),
     ("gain_tail_v", "gain-stage tail, headroom to VDD"),
     ("shaper_low_tail_v", "shaper first OTA tail"),
     ("shaper_high_tail_v", "shaper second OTA tail"),
     ("diffamp_tail_v", "difference-amplifier tail"),
-    ("outref_tail_v", "OUTREF buffer tail"),
+    ("outref_tail_v", "OUTREF amplifier tail"),
 ]
 
 
@@ -54,7 +72,7 @@ def read_case(folder):
 def table(cases):
     """cases: list of (heading, values). Returns the list-table as text."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    lines.append("   * - Level (V)")
+    lines.append("   * - Level (V unless stated)")
     for heading, _ in cases:
         lines.append(f"     - {heading}")
     for name, about in LEVELS:

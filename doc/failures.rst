@@ -107,3 +107,39 @@ Operating point lost in long resistor chains
 --------------------------------------------
 
 After the VREF and VX filters grew, the levels bench and then the noise bench failed their operating point at tt on different commits. Fewer, longer rhigh segments fixed the levels bench. The noise bench converged at tt on the merged channel (``signoff sim signoff/channel.toml noise --corner tt``, 287 e-), but the operating point is marginal.
+
+Preamplifier gain short of 66 dB with its output at VREF
+--------------------------------------------------------
+
+The folded cascode with its output at VREF (0.35 V) left about 0.1 V for the output-side NMOS cascode and sink, so its open-loop gain stayed at 57 dB (tt) and 48 dB (fast_hot), and cdet_gain_shift read 3.78 % at tt (``stability_preamp``, ``cdet``). The preamplifier is now two stages: the folded cascode rests near 0.5 V at node ``first``, and an NMOS common-source stage drives OUT. It gives 84 to 93 dB and 0.40 % at tt.
+
+Two-stage preamplifier loop readings
+------------------------------------
+
+The stability bench printed 444.9 degrees for the two-stage loop at tt, because its phase starts a turn away. It now wraps the margin into plus or minus 180 degrees. With a 0.5 pF Miller capacitor, reset mode at Cdet 1.5 pF gave 46 degrees at tt, and a nulling resistor above about 60 kohm pushed the crossover to 25 to 40 MHz. The capacitor is 0.15 pF with about 60 kohm (XRZ), which gives 60.7 degrees or more at every corner.
+
+Supply reaching IN through the folding node
+-------------------------------------------
+
+The two-stage preamplifier moved IN 2.46 mV per volt of VDD at 10 kHz, and the channel's psrr figure rose from 202 to 603 e- at tt. A supply-split AC deck, every VDD pin of the preamplifier fed from its own source, showed the cause. The mirror's diode node follows VDD, and the NMOS cascode on that side passes about 3 % of it to its folding node, where the sink's conductance turns it into an unbalanced current. Three changes were tried and recorded:
+
+- Source degeneration of a wider PMOS mirror (30 kohm): 2.58 mV/V at 10 kHz, worse above 1 MHz. Not kept.
+- NMOS cascodes of 20u/2u: 543 e- at tt, but the reset-mode margin at fast_hot fell to 58.2 degrees. Not kept.
+- rhigh of about 7.5 kohm under the folding sinks, a raised cascode level and a narrower output device: 1.17 to 1.27 mV/V and 480 e- at tt, but the reset-mode margin at fast_hot fell to 57.7 degrees. Not kept.
+
+The preamplifier stays as merged, and psrr_band is open.
+
+Gate lines coupling onto IN in the layout
+-----------------------------------------
+
+The first extraction of the two-stage preamplifier read 27.0 mV/fC at tt, above 1/Cf (``signoff sim signoff/preamp.toml preamp_cdet --corner tt``). Magic found 1.87 fF from IN to gn and 1.79 fF from IN to gp, because the switches' gate straps ran beside IN across each channel, and gn still falls for microseconds after the release. IN's tracks now run at the foot of their channels on the switches' far strips, which leaves 0.08 and 0.15 fF.
+
+Difference amplifier samples that stopped
+-----------------------------------------
+
+Three of the 30 offset samples stopped with 'timestep too small' at the gain resistor's midpoint. The 94 short rhigh units in series left femtofarad nodes between them. Each resistor is now one long rhigh, and the 30 samples run.
+
+Difference amplifier offset
+---------------------------
+
+The 30-sample split on an intermediate design gave 4.39 mV of the 5.01 mV sigma from the two op-amps and 2.10 mV from the peak detector's buffers (``offset``). The op-amps' input pairs are now 80u/2u with 16u/4u loads in weak inversion, and the buffers' followers 64u/1u, which gives 1.96 mV over 30 samples.

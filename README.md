@@ -1,8 +1,8 @@
 # X-ray pixel channel
 
-One pixel channel of an energy-resolving X-ray spectroscopy sensor in IHP SG13G2 at 1.2 V. A charge of 0.133 to 1.33 fC on the detector pad becomes a held level of 200 mV/fC between OUT and OUTREF, valid while VALID is high, and the channel re-arms itself. The charge-sensitive preamplifier is a folded cascode whose feedback transmission gate across the 50 fF Cf sits in weak inversion between events, with its NMOS gate at VWEAK from a replica fed by IREF, and is driven fully on to reset. A level-shifting gain stage, a fourth-order Bessel-Butterworth shaper (0.5 or 2 us), a source-follower peak detector and a difference amplifier follow. The difference amplifier subtracts the baseline frozen at the strobe from the level held at the peak. A beta-multiplier bias block makes every current and level, and a SystemVerilog sequencer runs the event.
+One pixel channel of an energy-resolving X-ray spectroscopy sensor in IHP SG13G2 at 1.2 V. A charge of 0.133 to 1.33 fC on the detector pad becomes a held level of 200 mV/fC between OUT and OUTREF, valid while VALID is high, and the channel re-arms itself. The charge-sensitive preamplifier is a two-stage amplifier, a folded cascode with a PMOS input pair followed by an NMOS common-source stage. Its feedback transmission gate across the 50 fF Cf sits in weak inversion between events, with its NMOS gate at VWEAK from a replica fed by IREF, is driven fully on to reset, and is released by a slow ramp. A level-shifting gain stage, a fourth-order Bessel-Butterworth shaper (0.5 or 2 us), a source-follower peak detector and a difference amplifier follow. The difference amplifier is two matched op-amps with a shared gain resistor, and amplifies the level held at the peak against the baseline frozen at the strobe by 2.35. A beta-multiplier bias block makes every current and level, and a SystemVerilog sequencer runs the event.
 
-This is the first transistor cut of every block. Each block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rhigh and cap_cmim, and nothing is drawn yet.
+Each block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rhigh and cap_cmim. The preamplifier with its gate, drivers, VWEAK replica and Cf is drawn by `layout/preamp.py` with the kit's PCells, and every channel bench simulates its extracted netlist. The other blocks are simulated from their schematics.
 
 ```
              STROBE  CLK  RST_N  RANGE                    VALID  READY
@@ -12,10 +12,10 @@ This is the first transistor cut of every block. Each block is a hand-written SP
              +--+-----------------+------------+------------+----------+
           RESET |           RANGE |    FREEZE, HOLD, CLEAR  | BYPASS
                 v                 v            v            |
-  IN --+--> preamp --> gain --> shaper --> peakdet ==HELD==> diffamp --> OUT
-       |      ^ VREF    ^ VX                       ==BASE==>    ^ VOREF  OUTREF
-     1 pF     | VWEAK   |                                       |
-             bias (beta multiplier, IREF mirror, VREF filter) <-+-- BYPASS
+  IN --+--> preamp --> gain --> shaper --> peakdet ==HELD==> diffamp ==> OUT
+       |      ^ VREF    ^ VX                       ==BASE==>         ==> OUTREF
+     1 pF     | VWEAK   |
+             bias (beta multiplier, IREF mirror, filtered lines) <---- BYPASS
 ```
 
 ## Results
@@ -52,7 +52,7 @@ enc_2us is an estimate from .noise, because ngspice has no periodic noise analys
 
 ## Getting started
 
-You need the tools of this machine: `signoff`, ngspice 45 with its `vlnggen` script, Verilator, the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Python 3, make and a C++ compiler. `signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the tools of this machine: `signoff`, ngspice 45 with its `vlnggen` script, Verilator, KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen for the layout match that `signoff` runs, the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`), Python 3, make and a C++ compiler. `signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Install what the project uses, build it from source and pass the tests (the measurement tests, then `signoff run` on every configuration in `signoff/`):
 
@@ -66,14 +66,14 @@ Run one event sequence through the whole channel at typical, which prints the he
 make event
 ```
 
-`make test` is the test command that `.ci/run` calls. `make levels` rewrites `doc/levels.rst`. While you work on one bench, run `signoff sim signoff/channel.toml BENCH --corner tt`.
+`make test` is the test command that `.ci/run` calls. `make layout` draws the preamplifier into `build/gds/preamp.gds`. `make levels` rewrites `doc/levels.rst`, and `make crossings` runs each block's shortest bench at the crossings and rewrites `doc/crossings.rst`. Neither is part of CI. While you work on one bench, run `signoff sim signoff/channel.toml BENCH --corner tt`.
 
 ## Ports
 
 | Port | Direction | Level | Use |
 | --- | --- | --- | --- |
 | IN | analog in | VREF (0.351 V at tt, levels bench, schematic) | detector pad, 1 pF to ground, leakage up to 0.5 pA out of the pin |
-| OUT, OUTREF | analog out | OUTREF + 200 mV/fC | the held level is V(OUT) - V(OUTREF), valid while VALID is high |
+| OUT, OUTREF | analog out | OUTREF + 200 mV/fC | the held level is V(OUT) - V(OUTREF), valid while VALID is high. Both pins move during an event, in opposite directions, around the buffered baseline |
 | IREF | current in | 1 uA into the pin | sets VWEAK, the leakage capacity of the feedback gate |
 | RANGE | logic in | 0: 0.5 us, 1: 2 us | static between events |
 | STROBE | logic in | pulse of 20 ns or more | marks a hit, asynchronous to CLK |
@@ -137,8 +137,10 @@ The planted fault (`tests/faults/double_feedback_cap.patch`, a second 50 fF Cf i
 | Path | Contents |
 | --- | --- |
 | `circuits/` | one block a file, and `channel.sp`, which joins them |
+| `layout/` | the preamplifier's layout script and the script that plots it |
 | `rtl/` | the sequencer and its d_cosim wrapper |
-| `benches/` | harness, benches, measurements and the levels table |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `benches/` | harness, benches, measurements and the levels and crossings tables |
+| `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |
+| `crossings/` | the crossings' corners, outside the sign-off |
 | `tests/` | measurement tests, their inputs in `tests/cases/` and the planted faults |
-| `doc/` | design review, design failures and levels |
+| `doc/` | design review, design failures, levels, crossings and the layout plot |
