@@ -46,7 +46,7 @@ levels: cosim
 	mv $(BUILD)/levels.rst doc/levels.rst
 
 # Each block's shortest bench at the crossings, tabulated in doc/crossings.rst
-# A failed run is kept in the table as a row that was not run, and fails the target.
+# A run that misses a row or fails still leaves its table, and fails the target.
 crossings: cosim
 	@status=0; args=""; for case in $(CROSSINGS); do \
 		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$case -j 2 \

@@ -143,3 +143,13 @@ Difference amplifier offset
 ---------------------------
 
 The 30-sample split on an intermediate design gave 4.39 mV of the 5.01 mV sigma from the two op-amps and 2.10 mV from the peak detector's buffers (``offset``). The op-amps' input pairs are now 80u/2u with 16u/4u loads in weak inversion, and the buffers' followers 64u/1u, which gives 1.96 mV over 30 samples.
+
+Difference amplifier's common-mode loop
+---------------------------------------
+
+A bench that broke both amplifiers' loops at once showed the common-mode loop, where each amplifier is a unity follower because no current flows in the gain resistor, at 45 degrees (tt) and 34 degrees (fast_hot) (``stability_diffamp``). The mirror load's pole sat near the crossover, and the output pole was low against the 2 pF pin. The mirror load is now 8u/2u, the output driver 30u/1u and the output sink 24 uA, which gives 71.0 degrees at tt and 60.6 degrees at fast_hot. A larger zero resistor gave 69.9 degrees at fast_hot but raised the slow_cold change over VALID to 0.49 mV, and was not kept.
+
+Difference amplifier's stability bench at slow_cold
+---------------------------------------------------
+
+At slow_cold the stability bench's operating point fails, and ngspice's transient fallback leaves the bench's bias copies off, so no loop crosses 0 dB and the row reads no value. It fails the same way with the bias block of the second cut, with the copies cut from eight to four, with the unused bias lines held at 0.3 V, and with a longer transient operating point. The cause is not found, and the row is open at slow_cold.
