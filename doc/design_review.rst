@@ -131,7 +131,7 @@ The first cut was simulated again block by block at the corners of the limits fi
    * - 13
      - The input device's gate current flows into IN, and a large device shortened the feedback time constant at fast_hot.
      - serious
-     - Input pair of 5 um2 a device at L = 0.5 um, which draws about 20 pA at fast_hot (Cf UT / I is 22 times the 3.15 us between freeze and hold). I0 is IWEAK/400, about 25 pA.
+     - Input pair of 5 um2 a device at L = 0.5 um, which draws about 20 pA at fast_hot (Cf UT / I is 22 times the 3.15 us between freeze and hold). I0 is IWEAK/400, about 25 pA by design (not measured).
      - ``levels`` prints gate_current_pa at every corner and crossing.
    * - 14
      - enc_2us was 390 e- at tt: input pair 312 e-, bias block 210 e-, folding sinks 65 e-.
@@ -161,7 +161,7 @@ The first cut was simulated again block by block at the corners of the limits fi
    * - 19
      - The held level rose 0.9 mV (tt) and 1.8 mV (slow_cold) during VALID.
      - moderate
-     - The difference amplifier was still settling. The new amplifier settles within the settle count at tt.
+     - The difference amplifier was still settling. The new amplifier meets the row at every corner in the signoff run of 2026-12-22 (at most 0.295 mV, at slow_cold).
      - ``event`` prints valid_change_mv for each event (valid_flatness row).
    * - 20
      - The follower rested at 0.103 V at fast_hot and the preamplifier's PMOS cascode gate was starved.
@@ -207,7 +207,7 @@ Before the second cut, the plan of its changes was read against the specificatio
      - An event right after READY on the 0.5 us range can still see the tail of the release ramp, which lasts 0.6 to 0.85 us of the 1.2 us recover count.
      - moderate
      - Not changed. The recover counts are kept until the release step is met, because a longer count moves every bench's hit times.
-     - ``linearity_500ns`` (events 0.3 us after READY), ``arrival`` on the 2 us range. Listed as open.
+     - ``linearity_500ns`` (events 0.3 us after READY), ``arrival`` on the 2 us range. No row covers an event at READY on the 0.5 us range yet.
    * - 26
      - The preamplifier's matched difference amplifier does not cancel the main amplifier's own supply error.
      - moderate
@@ -221,7 +221,7 @@ Before the second cut, the plan of its changes was read against the specificatio
    * - 28
      - The VREF filter's bypass at power-up: the buffer charges the filters slowly at slow_cold.
      - moderate
-     - RST_N stays low until 20 us after VDD reaches 1.08 V, and BYPASS is high while RST_N is low, so the filters charge for 22 us or more before the bypass opens.
+     - RST_N stays low until 20 us after VDD reaches 1.08 V, and BYPASS is high while RST_N is low, so the filters charge for 22 us or more before the bypass opens. With the second cut's larger filters this is not enough at slow_cold: vref_release reads 50.6 mV there in the signoff run of 2026-12-22, and is open.
      - ``powerup`` (vref_release row at every corner).
 
 Review of the changed architecture
@@ -241,8 +241,8 @@ The second cut changed the difference amplifier, the follower and the bias block
    * - 29
      - With the follower's body effect gone and the preamplifier's gain restored, the channel gain reaches about 223 mV/fC at tt and 247 at fast_hot.
      - serious
-     - The channel gain is re-centred with the difference amplifier's gain resistor once the preamplifier is final.
-     - ``linearity_*`` and ``event`` at fast_hot.
+     - Not changed. The signoff run of 2026-12-22 gives 225 mV/fC on the 0.5 us range at fast_hot and 166 at slow_cold (schematic), so the spread, not the centre, sets the margin.
+     - ``linearity_*`` and ``event`` at fast_hot and slow_cold.
    * - 30
      - The bias level sink went into triode at slow_cold, because its cascode took the room under vcpm.
      - serious
@@ -251,12 +251,12 @@ The second cut changed the difference amplifier, the follower and the bias block
    * - 31
      - Each op-amp of the difference amplifier has about 1.3 mV of offset sigma, which counts 2.35 times into OUT - OUTREF.
      - serious
-     - Larger input pairs and loads in the difference amplifier, split recorded.
+     - Input pairs of 80u/2u, loads in weak inversion, larger buffer followers, split recorded in ``doc/failures.rst``. The signoff run gives 2.12 mV.
      - ``offset``, 30 samples.
    * - 32
      - In bypass the VREF buffer charges two 15 pF filters, which takes about 30 us at slow_cold.
      - moderate
-     - Covered by the RST_N rule of finding 28.
+     - Not yet closed, as finding 28 shows at slow_cold.
      - ``powerup`` at every corner, ``startup``.
    * - 33
      - A two-stage preamplifier with plain Miller compensation has too little margin in reset mode, and a PMOS output stage passes VDD to OUT above the dominant pole.
@@ -281,7 +281,7 @@ The second cut changed the difference amplifier, the follower and the bias block
    * - 37
      - The difference amplifier's PMOS bias mirror drew 2 uA for nothing.
      - minor
-     - Removed where unused.
-     - ``power``.
+     - Not changed yet.
+     - ``power`` (0.335 mW at tt).
 
 Checked and found sound in this review: the output swing at slow_cold for a full-scale event, the resistor mismatch of the new difference amplifier (gain only), the supply cancellation between its two amplifiers, settling within the settle count, the isolated p-well (the kit has it, with its own LVS layer), rhigh drawn over a VDD n-well, the core cascodes at slow_cold, the BYPASS release injection, and the new pile-up and purge rule.

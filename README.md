@@ -20,35 +20,44 @@ Each block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rhig
 
 ## Results
 
-Figures of the schematic netlists in `circuits/`, from `signoff run signoff/channel.toml` on 2026-12-22 (all rows, 8 jobs on 8 cores, 23.6 min wall). `bash .ci/run` on a fresh clone with an empty HOME gave the same figures and SIGNOFF OPEN in 24.5 min wall and 141 min CPU. Nothing here comes from an extracted layout or from a model. Where a bench prints one value per case (loops, modes, ripple phases, events), the range is given. The run's verdict is SIGNOFF OPEN, because every row that fails is listed in `signoff/pending`.
+Figures of the whole channel from `signoff run signoff/channel.toml` on 2026-12-22 on the circuits of commit 9b14b39 (6 jobs, 44 min wall), every block simulated from its schematic, the preamplifier too (see below). The preamplifier's own row comes from its extracted layout, in `signoff run signoff/preamp.toml` (SIGNOFF PASS). Nothing comes from a model. Where a bench prints one value per case (loops, modes, ripple phases, events, frequencies), the range is given. The margin is the distance from the limit at the worst corner, in the row's unit, and negative where the row fails. The run's verdict with `signoff/pending` as committed is SIGNOFF OPEN.
 
-| Row | Limit | tt | slow_cold | fast_hot | Status |
-| --- | --- | --- | --- | --- | --- |
-| gain_500ns (mV/fC) | 170 to 230 | 194 | 164 | 210 | fails at slow_cold |
-| gain_2us (mV/fC) | 170 to 230 | 195 | 173 | 211 | met |
-| inl_500ns (% FS) | 1 | 0.14 | 0.98 | 0.24 | met |
-| inl_2us (% FS) | 1 | 0.11 | 1.08 | 0.22 | fails at slow_cold |
-| enc_2us (e- rms) | 250 (stretch 200) | 390 | 306 | 467 | fails |
-| supply_ripple (e- peak) | 200 | 75 to 357 | 61 to 377 | 109 to 519 | fails, 9 of 18 events |
-| leakage_gain_shift (%), at 60 C | 3 | 0.16 | 0.07 | 0.17 | met |
-| cdet_gain_shift (%) | 3 | 6.49 | 4.57 | 6.85 | fails |
-| offset_sigma (mV), 30 samples | 5 | 6.65 | | | fails |
-| power (mW) | 0.4 | 0.32 | | | met |
-| function_typical (mV/fC) | 170 to 230 | 178 to 186 | | | met |
-| function (mV/fC) | 170 to 230 | 178 to 186 | 165 to 171 | 175 to 198 | fails at slow_cold |
-| stability_preamp (deg) | 60 | 71 to 92 | 76 to 92 | 68 to 97 | met |
-| stability_gain (deg) | 60 | 84 | 90 | 75 | met |
-| stability_shaper (deg) | 60 | 71 to 95 | 67 to 101 | 66 to 91 | met |
-| stability_diffamp (deg) | 60 | 75 to 80 | 82 to 87 | 65 to 77 | met |
-| stability_bias (deg) | 60 | 93 to 112 | 73 to 120 | 87 to 88 | met |
-| startup_bias (us after the ramp) | 20 | 0 | 0 | 0 | met |
-| rearm_stretch (us) | 8 | 8.46 | 8.46 | 8.46 | stretch missed |
-| function_powerup (mV/fC) | 170 to 230 | 191 | 164 | 203 | fails at slow_cold |
-| rearm_residual (% FS) | 0.5 | 0.22 | 0.67 | 0.46 | fails at slow_cold |
-| strobe_window (mV/fC) | 170 to 230 | 186 to 187 | 164 to 171 | 197 to 198 | fails at slow_cold |
-| vref_release (mV) | 1 | 0.035 | 0.001 | 0.037 | met |
+| Row | Limit | tt | slow_cold | fast_hot | Margin at worst | Status |
+| --- | --- | --- | --- | --- | --- | --- |
+| gain_500ns (mV/fC) | 170 to 230 | 204 | 166 | 225 | -3.7 | fails at slow_cold |
+| gain_2us (mV/fC) | 170 to 230 | 204 | 178 | 217 | 8.4 | met |
+| inl_500ns (% FS) | 1 | 0.75 | 0.58 | 0.27 | 0.25 | met |
+| inl_2us (% FS) | 1 | 0.38 | 0.94 | 1.61 | -0.61 | fails at fast_hot |
+| enc_2us (e- rms) | 250 (stretch 200) | 284 | 222 | 372 | -122 | fails at tt and fast_hot |
+| supply_ripple (e- peak) | 200 | 50 to 224 | 85 to 286 | 106 to 246 | -86 | fails, 5 of 18 events |
+| leakage_gain_shift (%), at 60 C | 3 | 0.16 | 0.07 | 0.17 | 2.83 | met |
+| cdet_gain_shift (%) | 3 | 0.39 | 1.07 | 0.02 | 1.93 | met |
+| offset_sigma (mV), 30 samples | 5 | 2.12 | | | 2.88 | met |
+| power (mW) | 0.4 | 0.335 | | | 0.065 | met |
+| function_typical (mV/fC) | 170 to 230 | 200 to 202 | | | 28 | met |
+| function (mV/fC) | 170 to 230 | 200 to 202 | 172 to 185 | 191 to 213 | 1.7 | met |
+| stability_preamp (deg) | 60 | 73 to 92 | 76 to 100 | 60.7 to 87 | 0.7 | met |
+| stability_gain (deg) | 60 | 82 | 86 | 78 | 17.7 | met |
+| stability_shaper (deg) | 60 | 72 to 95 | no value | 66 to 91 | | fails at slow_cold, operating point |
+| stability_diffamp (deg) | 60 | 71 to 89 | no value | 60.6 to 84 | | fails at slow_cold, operating point |
+| stability_bias (deg) | 60 | 103 to 126 | 75 to 130 | 87 to 108 | 15.2 | met |
+| startup_bias (us) | 20 | 3.0 to 8.4 | 7.5 to 16.5 | 0.5 to 3.6 | 3.5 | met |
+| rearm_stretch (us) | 8 | 8.46 | 8.46 | 8.46 | -0.46 | stretch missed |
+| function_powerup (mV/fC) | 170 to 230 | -0.06 | -0.02 | 0.18 | | fails, no level held after power-up |
+| rearm_residual (% FS) | 0.5 | 0.10 | 0.39 | 2.25 | -1.75 | fails at fast_hot |
+| strobe_window (mV/fC) | 170 to 230 | 200 to 205 | 170.3 to 177 | 213 to 214 | 0.3 | met |
+| vref_release (mV) | 1 | 0.07 | 50.6 | 0.05 | -49.6 | fails at slow_cold |
+| release_step (mV) | 2 | 0.04 to 1.86 | 0.11 to 1.23 | 0.47 to 2.52 | -0.52 | fails at fast_hot |
+| arrival_spread (e-) | 50 | 52.2 | 44.1 | 156 | -106 | fails at tt and fast_hot |
+| psrr_band (e-) | 200 | 10 to 239 | 6 to 279 | 17 to 253 | -79 | fails |
+| valid_flatness (mV) | 0.3 | 0.008 to 0.026 | 0.09 to 0.295 | 0.011 to 0.020 | 0.005 | met |
+| preamp_cdet_gain_shift (%), extracted | 3 | 0.41 | 0.23 | 0.29 | 2.59 | met, `signoff/preamp.toml` |
 
-enc_2us is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench weights the shaper's output noise by the difference of the freeze and hold samples and divides by the signal per charge between them. The model rows, the logic bench, the reset test and the flow are not built yet. The last four rows are the project's own, in `signoff/channel.toml`. The startup bench reports 0 us because every bias line is within 5% of its final current before the 10 us supply ramp ends (7.3 to 7.6 us into the ramp at tt). The levels of every node at the three corners and four crossings are in `doc/levels.rst`.
+enc_2us is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench weights the shaper's output noise by the difference of the freeze and hold samples, divides by the signal per charge between them, and lists every device's share grouped by block. The model rows, the logic bench, the reset test and the flow are not built yet. The rows after rearm_stretch are the project's own, in `signoff/channel.toml`. The levels of every node and the saturation margins at the three corners and six crossings are in `doc/levels.rst`, and the crossings' rows in `doc/crossings.rst`.
+
+The preamplifier is drawn (`layout/preamp.py`, 265.6 x 314.5 um, DRC clean, LVS matched, in `signoff run signoff/preamp.toml`). The channel rows still simulate its schematic, which has no estimated wire loads now that it is drawn. With the extracted preamplifier in every channel bench, the event bench took 14.5 min of CPU at tt against 2.7 min, which does not fit CI, so that step is listed as open in `signoff/pending`. The extracted preamplifier's charge gain is within 1.3 % of the schematic's at every corner (`preamp_cdet`).
+
+![Preamplifier layout](doc/preamp_layout.png)
 
 ## Getting started
 
@@ -72,7 +81,7 @@ make event
 
 | Port | Direction | Level | Use |
 | --- | --- | --- | --- |
-| IN | analog in | VREF (0.351 V at tt, levels bench, schematic) | detector pad, 1 pF to ground, leakage up to 0.5 pA out of the pin |
+| IN | analog in | VREF (0.346 V at tt, `make levels`, schematic) | detector pad, 1 pF to ground, leakage up to 0.5 pA out of the pin |
 | OUT, OUTREF | analog out | OUTREF + 200 mV/fC | the held level is V(OUT) - V(OUTREF), valid while VALID is high. Both pins move during an event, in opposite directions, around the buffered baseline |
 | IREF | current in | 1 uA into the pin | sets VWEAK, the leakage capacity of the feedback gate |
 | RANGE | logic in | 0: 0.5 us, 1: 2 us | static between events |
@@ -109,28 +118,30 @@ Dead time, from the STROBE edge to READY, counted in 50 ns cycles with two to th
 
 ## Verification
 
-Every bench is a plain ngspice deck in `benches/` that includes the shared harness (`benches/harness.sp`) and the whole channel (`circuits/channel.sp`), or one block with the transistor bias block. The harness has the 1 pF detector with its leakage and shot noise, trapezoidal charge pulses of 150 ns, the supply with its optional ripple, the logic pins through 1 kohm, IREF with 100 Mohm of output resistance and the sequencer through d_cosim and Verilator. The scripts that compute a figure are in `benches/measure.py`, with tests in `tests/`.
+Every bench is a plain ngspice deck in `benches/` that includes the shared harness (`benches/harness.sp`) and the whole channel (`circuits/channel.sp`), or one block with the transistor bias block. The harness has the 1 pF detector with its leakage and shot noise, trapezoidal charge pulses of 150 ns, the supply with its optional ripple, the logic pins through 1 kohm, IREF with 100 Mohm of output resistance and the sequencer through d_cosim and Verilator. The scripts that compute a figure are in `benches/measure.py`, with tests in `tests/`. Besides the locked rows' benches, `arrival` prints the preamplifier's step at each reset release, the held level of 0.67 fC arriving 0.2, 10 and 50 us after READY with their spread, and the pedestal of a strobe with no charge. `psrr` is an AC run of the armed channel from VDD, which prints each block's transfer and the held shift in electrons at 10 kHz, 100 kHz, 1 MHz, 5 MHz and 20 MHz on both ranges. `preamp_cdet` runs the preamplifier alone with the transistor bias block, and is the row of `signoff/preamp.toml` on its extracted layout.
 
-CPU time of each bench in the run above, summed over its corners and samples (each job runs one ngspice thread, timed from its files):
+CPU time of each bench in the run above, summed over its corners and samples (each job runs one ngspice thread, timed from its files, with six jobs and a crossings run sharing the 8 cores):
 
 | Bench | Runs | CPU (min) | Longest run (min) |
 | --- | --- | --- | --- |
-| ripple | 3 | 53.7 | 19.7 |
-| offset | 30 | 19.0 | 1.0 |
-| linearity_2us | 3 | 12.3 | 4.2 |
-| rearm | 3 | 9.7 | 3.3 |
-| event | 3 | 8.5 | 2.9 |
-| powerup | 3 | 8.5 | 3.0 |
-| leakage | 3 | 6.5 | 2.4 |
-| linearity_500ns | 3 | 5.5 | 1.9 |
-| cdet | 3 | 3.9 | 1.4 |
-| noise | 3 | 3.4 | 1.2 |
-| strobe_window | 3 | 2.6 | 0.9 |
-| stability benches and startup | 18 | 1.5 | 0.2 |
-| power | 1 | 0.4 | 0.4 |
-| total | 79 | 135.4 | |
+| ripple | 3 | 60.6 | 20.4 |
+| arrival | 3 | 34.0 | 11.8 |
+| offset | 30 | 20.8 | 0.9 |
+| linearity_2us | 3 | 15.2 | 5.2 |
+| rearm | 3 | 13.0 | 4.6 |
+| powerup | 3 | 11.1 | 3.9 |
+| event | 3 | 10.7 | 3.6 |
+| leakage | 3 | 9.0 | 3.4 |
+| linearity_500ns | 3 | 6.9 | 2.4 |
+| cdet | 3 | 4.4 | 1.5 |
+| stability_shaper | 3 | 3.8 | 3.3 |
+| noise | 3 | 3.7 | 1.3 |
+| strobe_window | 3 | 3.4 | 1.3 |
+| stability_diffamp | 3 | 2.0 | 1.3 |
+| other stability benches, startup, power, psrr | 13 | 2.4 | 0.6 |
+| total | 85 | 201.1 | |
 
-The planted fault (`tests/faults/double_feedback_cap.patch`, a second 50 fF Cf in the preamplifier) reruns the event bench at tt and took 164 s. The ripple bench at slow_cold sets the wall time of a run.
+The arrival bench runs about 98 us of simulated time, and its longest run took 11.8 min in this loaded run, over the 10 min aimed at. The planted fault (`tests/faults/gain_divider_to_output.patch`, the gain stage's divider wired to its output) reruns the event bench at tt and took 226 s. The preamplifier's configuration (DRC, LVS, preamp_cdet at three corners and the layout fault) takes about 2 min.
 
 ## Files
 
