@@ -3,7 +3,7 @@
 BUILD   := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout event levels crossings test unit signoff clean
+.PHONY: all cosim layout extract event levels crossings test unit signoff clean
 
 all: cosim
 
@@ -25,6 +25,13 @@ layout: $(BUILD)/gds/preamp.gds
 
 $(BUILD)/gds/preamp.gds: layout/preamp.py
 	$(PYTHON_EXE) layout/preamp.py $@
+
+# Extract the preamplifier and merge its parallel fingers for the channel benches
+extract: $(BUILD)/extracted/preamp_merged.spice
+
+$(BUILD)/extracted/preamp_merged.spice: $(BUILD)/gds/preamp.gds circuits/preamp.sp layout/merge_parallel.py
+	signoff extract signoff/preamp.toml preamp
+	python3 layout/merge_parallel.py $(BUILD)/extracted/preamp.spice $@
 
 # Run one event sequence at typical
 event: cosim
@@ -62,7 +69,7 @@ test: unit signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff: cosim layout
+signoff: cosim layout extract
 	@for config in $(CONFIGS); do \
 		echo "make: signoff run $$config"; \
 		signoff run $$config || exit 1; \
