@@ -10,7 +10,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError  # noqa: E402
+from measure import MeasureError, case_folders  # noqa: E402
 
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
@@ -59,10 +59,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cases = []
-        for case in args.cases:
-            heading, sep, folder = case.partition("=")
-            if not sep or not heading or not folder:
-                raise MeasureError(f"case {case!r} is not HEADING=FOLDER")
+        for heading, folder in case_folders(args.cases):
             print(f"crossings_table: reading {heading} from {folder}", file=sys.stderr)
             cases.append((heading, read_table(os.path.join(folder, "spec", "table.md"))))
         sys.stdout.write(table(cases))

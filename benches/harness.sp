@@ -18,10 +18,14 @@ Ileak IN 0 DC {ileak} TRRANDOM(1 50n 0 {sqrt(1.602e-19*abs(ileak)/50n)} 0)
 Iref VDD IREF DC 1u
 Rref VDD IREF 100Meg
 
-* Clock through source resistance
-Vclock clk_src 0 PULSE(0 {vdd} 10n 2n 2n 23n 50n)
-Rclock clk_src CLK 1k
-Cclock CLK 0 50f
+* Clock, digital from the start
+* An analog clock's 2 ns edges held every transient to sub-nanosecond steps 40
+* million times a second, though no analog block sees CLK. Its rising edges
+* stay at 11 ns plus 50 ns steps, where the analog one crossed vdd/2.
+Vclock_control clock_control 0 0
+Aclock clock_control d_clk clock_20mhz
+.model clock_20mhz d_osc(cntl_array=[-1 1] freq_array=[20e6 20e6] duty_cycle=0.5
++ init_phase=100.8 rise_delay=1e-12 fall_delay=1e-12)
 
 * Logic pins through source resistance
 Rrange range_src RANGE 1k
@@ -32,7 +36,7 @@ Rstrobe STROBE 0 1k
 Cstrobe STROBE 0 50f
 
 * Sequencer through d_cosim
-Ain [CLK RST_N STROBE RANGE] [d_clk d_rst_n d_strobe d_range] pin_in
+Ain [RST_N STROBE RANGE] [d_rst_n d_strobe d_range] pin_in
 Aseq [d_clk d_rst_n d_strobe d_range] [d_freeze d_hold d_reset d_clear d_bypass d_valid d_ready] sequencer
 Aout [d_freeze d_hold d_reset d_clear d_bypass d_valid d_ready] [FREEZE HOLD RESET CLEAR BYPASS VALID READY] pin_out
 .model pin_in adc_bridge in_low={vdd/2} in_high={vdd/2}

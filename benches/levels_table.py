@@ -10,7 +10,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, read_figures, single  # noqa: E402
+from measure import MeasureError, case_folders, read_figures, single  # noqa: E402
 
 # Level names in the order of the signal path, with what each one is.
 LEVELS = [
@@ -88,10 +88,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         cases = []
-        for case in args.cases:
-            heading, sep, folder = case.partition("=")
-            if not sep or not heading or not folder:
-                raise MeasureError(f"case {case!r} is not HEADING=FOLDER")
+        for heading, folder in case_folders(args.cases):
             print(f"levels_table: reading {heading} from {folder}", file=sys.stderr)
             cases.append((heading, read_case(folder)))
         sys.stdout.write(table(cases))

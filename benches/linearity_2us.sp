@@ -9,7 +9,7 @@ Vrst rst_src 0 PWL(0 0 200n 0 203n {vdd})
 Vrange range_src 0 {vdd}
 
 * Hits
-* Five charges out of order, the strobe stepped 10 ns against CLK each time.
+* Five charges out of order, the strobe stepped 10 ns against the clock each time.
 Xhit1 IN STROBE hit q=0.67f t0=7.500u strobe_width=50n
 Xhit2 IN STROBE hit q=0.133f t0=16.510u strobe_width=50n
 Xhit3 IN STROBE hit q=1.33f t0=25.520u strobe_width=50n

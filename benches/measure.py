@@ -237,6 +237,17 @@ def noise_contributions(plot, interval, held_v_per_fc):
     return total, blocks, ranked
 
 
+def case_folders(specs):
+    """Split HEADING=FOLDER arguments into (heading, folder) pairs."""
+    pairs = []
+    for spec in specs:
+        heading, sep, folder = spec.partition("=")
+        if not sep or not heading or not folder:
+            raise MeasureError(f"case {spec!r} is not HEADING=FOLDER")
+        pairs.append((heading, folder))
+    return pairs
+
+
 def single(values, name):
     if len(values) != 1:
         raise MeasureError(f"expected one {name}, found {len(values)}")

@@ -153,3 +153,13 @@ Difference amplifier's stability bench at slow_cold
 ---------------------------------------------------
 
 At slow_cold the stability bench's operating point fails, and ngspice's transient fallback leaves the bench's bias copies off, so no loop crosses 0 dB and the row reads no value. It fails the same way with the bias block of the second cut, with the copies cut from eight to four, with the unused bias lines held at 0.3 V, and with a longer transient operating point. The cause is not found, and the row is open at slow_cold.
+
+Extracted preamplifier too slow for the channel benches
+-------------------------------------------------------
+
+With the preamplifier's Magic extraction in every channel bench, the event bench took 14.5 min of CPU at tt against 2.7 min on the schematic, in a loaded run. Magic extracts each gate stripe as its own transistor, 524 PSP instances against 37 in the schematic, the VWEAK replica alone 400 of them. ``layout/merge_parallel.py`` now merges the fingers that share gate, bulk, length, finger width and both diffusion nets into one device of ng fingers with summed junctions, and ``make extract`` gives that netlist to ``signoff/channel.toml`` as the preamplifier's own extraction. The capacitors and resistor segments stay as Magic extracted them. At tt the merged netlist gives a charge gain of 19.240 and 19.316 mV/fC at 0.5 and 1.5 pF against 19.262 and 19.341 from Magic's flat netlist, 0.11 % apart, and takes 0.6 against 1.8 min of CPU (``preamp_cdet`` through ``signoff/channel.toml`` and ``signoff/preamp.toml``, idle machine).
+
+Analog clock setting the channel's time step
+--------------------------------------------
+
+The sequencer's clock was an analog pulse with 2 ns edges behind 1 kohm and 50 fF, converted by an adc_bridge for d_cosim. Its edges held every channel transient to sub-nanosecond steps twice per clock period, though no analog block sees CLK. A 20 MHz ``d_osc`` now drives the sequencer directly, with its edges where the analog clock crossed half the supply. The event bench at tt took 1.4 min of CPU against 5.7 min and held the same levels within 0.06 mV (extracted preamplifier, idle machine). The 20 MHz supply square of the ripple bench still sets its own step there.

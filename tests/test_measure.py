@@ -276,3 +276,13 @@ def test_enc_command(tmp_path, capsys):
     assert measure.main(["enc", "--dir", str(tmp_path)]) == 0
     expected = math.sqrt(2 * (5e-9) ** 2 * 1e8) / 0.2 * 1e-15 / measure.ELECTRON_C
     assert f"enc_e = {expected:.2f}" in capsys.readouterr().out
+
+
+def test_case_folders_split_and_keep_order():
+    assert measure.case_folders(["slow=build/a", "fast=b=c"]) == [("slow", "build/a"), ("fast", "b=c")]
+
+
+@pytest.mark.parametrize("spec", ["build/a", "=build/a", "slow="])
+def test_case_folders_garbled_fails(spec):
+    with pytest.raises(measure.MeasureError):
+        measure.case_folders([spec])
