@@ -157,7 +157,7 @@ At slow_cold the stability bench's operating point fails, and ngspice's transien
 Extracted preamplifier too slow for the channel benches
 -------------------------------------------------------
 
-With the preamplifier's Magic extraction in every channel bench, the event bench took 14.5 min of CPU at tt against 2.7 min on the schematic, in a loaded run. Magic extracts each gate stripe as its own transistor, 524 PSP instances against 37 in the schematic, the VWEAK replica alone 400 of them. ``layout/merge_parallel.py`` now merges the fingers that share gate, bulk, length, finger width and both diffusion nets into one device of ng fingers with summed junctions, and ``make extract`` gives that netlist to ``signoff/channel.toml`` as the preamplifier's own extraction. The capacitors and resistor segments stay as Magic extracted them. At tt the merged netlist gives a charge gain of 19.240 and 19.316 mV/fC at 0.5 and 1.5 pF against 19.262 and 19.341 from Magic's flat netlist, 0.11 % apart, and takes 0.6 against 1.8 min of CPU (``preamp_cdet`` through ``signoff/channel.toml`` and ``signoff/preamp.toml``, idle machine).
+With the preamplifier's Magic extraction in every channel bench, the event bench took 14.5 min of CPU at tt against 2.7 min on the schematic, in a loaded run. Magic extracts each gate stripe as its own transistor, 524 PSP instances against 37 in the schematic, the VWEAK replica alone 400 of them. ``layout/merge_parallel.py`` now merges the fingers that share gate, bulk, length, finger width and both diffusion nets into one device of ng fingers with summed junctions, and ``make extract`` gives that netlist to ``signoff/channel.toml`` as the preamplifier's own extraction. The capacitors and resistor segments stay as Magic extracted them. The merged netlist gives a charge gain of 19.240 and 19.316 mV/fC at 0.5 and 1.5 pF at tt against 19.262 and 19.341 from Magic's flat netlist, and 18.271 and 18.218 at fast_hot against 18.290 and 18.237, at most 0.11 % apart, and takes 0.6 against 1.8 min of CPU at tt (``preamp_cdet`` through ``signoff/channel.toml`` and ``signoff/preamp.toml``, idle machine).
 
 Analog clock setting the channel's time step
 --------------------------------------------
