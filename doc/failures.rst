@@ -163,3 +163,10 @@ Analog clock setting the channel's time step
 --------------------------------------------
 
 The sequencer's clock was an analog pulse with 2 ns edges behind 1 kohm and 50 fF, converted by an adc_bridge for d_cosim. Its edges held every channel transient to sub-nanosecond steps twice per clock period, though no analog block sees CLK. A 20 MHz ``d_osc`` now drives the sequencer directly, with its edges where the analog clock crossed half the supply. The event bench at tt took 1.4 min of CPU against 5.7 min and held the same levels within 0.06 mV (extracted preamplifier, idle machine). The 20 MHz supply square of the ripple bench still sets its own step there.
+
+Supply reaching the preamplifier through its wiring
+---------------------------------------------------
+
+With the extracted preamplifier in the channel, ``psrr`` at tt read 369 e- against 239 e- on the schematic. The devices were not the cause: the extraction without its wiring capacitors reads 252 e-, below the schematic, whose devices carry the kit's estimated overlap capacitance. Removing the wiring capacitors of one group of nets at a time, in plain ngspice on the bench's netlist, pointed at three couplings. The mirror's gate line db, which moves 1.1 times as much as VDD, ran beside ``first`` in the load channel (8.7 fF) and beside vcn in the cascode channel (19.6 fF). The NMOS bias line vbn ran beside vbp in the spine, sorted by name (25 fF). IN took 0.72 fF from nets that follow VDD (VDD, gp, vbp, vbpd, vcp and db), mostly where its three tracks cross the spine's columns. ``first`` now has VSS columns on both sides, and the bias lines are grouped in the spine and in every channel, the PMOS ones and the mirror nodes beside VDD and the NMOS ones beside VSS, with a VSS track across the spine between the groups where no supply track separates them. ``psrr`` at tt reads 317 e- (extracted preamplifier, ``signoff sim signoff/channel.toml psrr --corner tt``).
+
+Moving IN's column to the right end of the spine, so that its tracks cross no supply-following column, gave 288 e-. With that layout Magic's flat netlist stalled in ``preamp_cdet`` at fast_hot, in the second transient, for more than 18 min of CPU against 1.8 min before (twice, with two shield variants), while the merged netlist ran in 0.6 min. The cause was not found, so IN stays at the left of the spine. The remaining transfer is mostly the tail node, which follows the supply through the PMOS current sources and reaches IN through the input devices' own gate-source coupling, and is a matter of the circuit.

@@ -105,13 +105,22 @@ ROWS = [
 ]
 
 # Spine columns from the left; a net listed twice gets two columns
-SPINE = ["VSS", "IN", "VSS", "x", "OUT", "VREF", "tail", "fa", "fb"]
+# The high-impedance node first stands between two VSS columns, and the bias
+# lines are grouped, the NMOS ones beside VSS and the PMOS ones with db beside VDD.
+SPINE = ["VSS", "IN", "VSS", "x", "OUT", "VREF", "tail", "fa", "fb", "VSS", "first", "VSS",
+         "vbn", "vcn", "vcn2", "VSS", "VDD", "vbp", "vbpd", "vcp", "db", "VDD"]
 
 # Put the NMOS gate line last, next to the rows, with an empty slot (None)
 # before it. Beside the gp column it took a 60 mV kick from the release edge
 # and held the feedback gate open into the hit, which cost gain at slow_cold.
 SPINE_END = [None, "gn"]
 SHIELDED = {"IN": "VSS"}
+
+# Keep the NMOS bias lines beside VSS and the PMOS ones beside VDD, in the
+# spine and in every channel. Side by side, a PMOS line that follows VDD
+# pulls an NMOS line with it, and the sinks pass that on to the output.
+REFERENCE = {"vbn": "VSS", "vcn": "VSS", "vcn2": "VSS",
+             "vbp": "VDD", "vbpd": "VDD", "vcp": "VDD", "db": "VDD", "pa": "VDD", "pb": "VDD"}
 
 # Draw the feedback gate against the top of its row. At the foot of a tall
 # row its IN and x straps ran side by side up to the channel for 14 um.
@@ -294,7 +303,17 @@ def track_order(nets):
     for net in nets:
         if net in SHIELDED and net not in shielded:
             shielded = [SHIELDED[net], net, SHIELDED[net] + "#shield"] + shielded
-    return [net for net in nets if net not in shielded] + shielded
+    rest = [net for net in nets if net not in shielded]
+
+    # Put the PMOS lines and VDD at the top and the NMOS lines and VSS below,
+    # with a VSS track across the spine between the two groups where no VDD
+    # track parts them
+    high = [net for net in rest if REFERENCE.get(net) == "VDD"] + [net for net in rest if net == "VDD"]
+    low = [net for net in rest if net == "VSS"] + [net for net in rest if REFERENCE.get(net) == "VSS"]
+    middle = [net for net in rest if net not in high and net not in low]
+    if high and (middle or low) and "VDD" not in high:
+        high.append("VSS#split")
+    return high + middle + low + shielded
 
 
 def draw_rows(drawing, devices):
@@ -364,6 +383,7 @@ def build(output):
             if pin[0] not in nets:
                 nets.append(pin[0])
         order = track_order(nets)
+        print(f"preamp: {row['name']} channel " + " ".join(order))
         channel_bottom = y - 0.8 - len(order) * TRACK_PITCH
         origin = channel_bottom - 1.2 - row["height"]
         drawing.place(row["cell"], 0.0, origin)
@@ -373,7 +393,9 @@ def build(output):
             net = entry.split("#")[0]
             track_y = y - 0.8 - number * TRACK_PITCH
             xs = [pin[1] for pin in row["pins"] if pin[0] == entry]
-            if not xs:
+            if entry.endswith("#split"):
+                xs = []
+            elif not xs:
                 xs = [pin[1] for pin in row["pins"] if pin[0] in SHIELDED]
             xs += columns.get(net, [])
             drawing.box("Metal3", min(xs) - 0.3, track_y - TRACK_WIDTH / 2,
