@@ -46,6 +46,13 @@ XMT tail vbp VDD VDD sg13_lv_pmos w=192u l=2u ng=24
 XM1 fa INP tail tail sg13_lv_pmos w=10u l=0.5u ng=2
 XM2 fb INN tail tail sg13_lv_pmos w=10u l=0.5u ng=2
 
+* return the pair's gate current
+* This NMOS, gate on IN and channel on VSS, draws tunnelling current out of
+* IN. At 0.9 of the input device's gate area it takes back all but about
+* 2 pA of the 2 to 22 pA that the feedback gate would otherwise carry, so
+* the output rests near its reset level and hardly moves after a release.
+XMG VSS INN VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2
+
 * folding sinks, 20 uA each, long for output resistance and 1/f noise
 XMSA fa vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20
 XMSB fb vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20
@@ -81,7 +88,9 @@ XRZ cz first VSS rhigh w=0.5u l=20u
 * feedback transmission gate with its series resistor
 .subckt preamp_gate IN OUT GN GP VDD VSS
 * minimal NMOS, finger identical to one replica finger
-XMN x GN IN VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+* Its channel charge at the release sets the step left on Cf, so it is of
+* minimal width.
+XMN x GN IN VSS sg13_lv_nmos w=0.15u l=0.5u ng=1
 * minimal PMOS, off by the start of the NMOS ramp
 XMP x GP IN VDD sg13_lv_pmos w=0.15u l=0.5u ng=1
 * 1.4 Mohm keeps the reset path above 1 Mohm at fast_hot
@@ -114,7 +123,7 @@ XMF2 VDD IWEAK vlow VSS sg13_lv_nmos w=0.25u l=1u ng=1
 XMS2 vlow IBIAS VSS VSS sg13_lv_nmos w=1u l=8u ng=1
 
 * VWEAK replica, 400 fingers of the gate NMOS for I0 near 25 pA
-XMR IWEAK VWEAK VREFB VSS sg13_lv_nmos w=120u l=0.5u ng=400
+XMR IWEAK VWEAK VREFB VSS sg13_lv_nmos w=60u l=0.5u ng=400
 * Drive the replica gate from its drain through a follower, because at fast_hot the
 * gate sits below VREFB and a plain diode connection would leave the replica in triode.
 XMF VDD IWEAK VWEAK VSS sg13_lv_nmos w=1u l=1u ng=1

@@ -52,7 +52,8 @@ MLB      pmos   4     3     1   pb     db     VDD
 MLCB     pmos   8     1     2   db     vcp    pb
 MO       nmos   4     2     1   OUT    first  VSS
 MOP      pmos   136   2     17  OUT    vbp    VDD
-MN       nmos   0.3   0.5   1   IN     gn     x
+MN       nmos   0.15  0.5   1   IN     gn     x
+MG       nmos   9     0.5   2   VSS    IN     VSS
 MP       pmos   0.15  0.5   1   IN     gp     x
 INV1P    pmos   0.6   0.13  1   rb     RESET  VDD
 INV1N    nmos   0.3   0.13  1   rb     RESET  VSS
@@ -64,14 +65,14 @@ MPU      pmos   0.3   0.13  1   gn     rb     VDD
 MPD      nmos   0.3   1     1   gn     rb     vlow
 MF2      nmos   0.25  1     1   VDD    IWEAK  vlow
 MS2      nmos   1     8     1   vlow   IBIAS  VSS
-MR.a     nmos   15    0.5   50  IWEAK  vweak  VREFB
-MR.b     nmos   15    0.5   50  IWEAK  vweak  VREFB
-MR.c     nmos   15    0.5   50  IWEAK  vweak  VREFB
-MR.d     nmos   15    0.5   50  IWEAK  vweak  VREFB
-MR.e     nmos   15    0.5   50  IWEAK  vweak  VREFB
-MR.f     nmos   15    0.5   50  IWEAK  vweak  VREFB
-MR.g     nmos   15    0.5   50  IWEAK  vweak  VREFB
-MR.h     nmos   15    0.5   50  IWEAK  vweak  VREFB
+MR.a     nmos   7.5   0.5   50  IWEAK  vweak  VREFB
+MR.b     nmos   7.5   0.5   50  IWEAK  vweak  VREFB
+MR.c     nmos   7.5   0.5   50  IWEAK  vweak  VREFB
+MR.d     nmos   7.5   0.5   50  IWEAK  vweak  VREFB
+MR.e     nmos   7.5   0.5   50  IWEAK  vweak  VREFB
+MR.f     nmos   7.5   0.5   50  IWEAK  vweak  VREFB
+MR.g     nmos   7.5   0.5   50  IWEAK  vweak  VREFB
+MR.h     nmos   7.5   0.5   50  IWEAK  vweak  VREFB
 MF       nmos   1     1     1   VDD    IWEAK  vweak
 MS       nmos   2     4     1   vweak  IBIAS  VSS
 RN       rhigh  0.5   34    20  IBIAS  -      vbn
@@ -94,7 +95,7 @@ CF       cmim   5.72  5.72  1   IN     -      OUT
 ROWS = [
     ("load", "VDD", "MP MOP MLCA MLA MLB MLCB MAA MT MPB MB3"),
     ("pair", "tail", "CF DUMA M2.a M1.a M1.b M2.b DUMB"),
-    ("cascode", "VSS", "MN MR.a MR.b MR.c MR.d MO RZ CC MCA MCB MCB2"),
+    ("cascode", "VSS", "MN MG MR.a MR.b MR.c MR.d MO RZ CC MCA MCB MCB2"),
     ("replica", "VSS", "MR.e MR.f MR.g MR.h MF MS MNCB"),
     ("sink_a", "VSS", "MSA.a MSB.a MSB.b MSA.b MSGA"),
     ("sink_b", "VSS", "MSB.c MSA.c MSA.d MSB.d MB MB1 MS2"),
@@ -112,6 +113,13 @@ SPINE = ["VSS", "IN", "VSS", "x", "OUT", "VREF", "tail", "fa", "fb"]
 # and held the feedback gate open into the hit, which cost gain at slow_cold.
 SPINE_END = [None, "gn"]
 SHIELDED = {"IN": "VSS"}
+
+# Run the feedback gate's x track just above the IN shield and its gate
+# lines below it, so the x strap does not climb the channel beside the gn or
+# gp strap. A long x strap beside gn coupled 1.7 fF, and the ramp current
+# through it and the series rhigh was left on Cf at every release.
+FOOT = ["x"]
+BELOW_SHIELD = ["gn", "gp"]
 
 # Draw the feedback gate against the top of its row. At the foot of a tall
 # row its IN and x straps ran side by side up to the channel for 14 um.
@@ -294,7 +302,10 @@ def track_order(nets):
     for net in nets:
         if net in SHIELDED and net not in shielded:
             shielded = [SHIELDED[net], net, SHIELDED[net] + "#shield"] + shielded
-    return [net for net in nets if net not in shielded] + shielded
+    foot = [net for net in FOOT if net in nets]
+    below = [net for net in BELOW_SHIELD if net in nets]
+    rest = [net for net in nets if net not in shielded + foot + below]
+    return rest + foot + shielded + below
 
 
 def draw_rows(drawing, devices):
