@@ -39,19 +39,19 @@ XCGA vcp VDD cap_cmim w=11.5u l=11.5u
 * tail, 28 uA, wide for headroom at slow_cold, long for VDD rejection
 XMT tail vbp VDD VDD sg13_lv_pmos w=192u l=2u ng=24
 
-* 10 um2 a device for 1/f noise, at L = 0.5 um, where the pair needs less
-* source-gate voltage and draws less gate current per area than at L = 1 um.
+* Keep the input gate at 5 um2, so its tunnelling current into IN stays near
+* 23 pA at fast_hot. At L = 0.5 um the pair needs less source-gate voltage
+* than at L = 1 or 2 um, and draws less gate current for the same area.
 * The inverting input drives the diode side, so the first stage does not invert.
-XM1 fa INP tail tail sg13_lv_pmos w=20u l=0.5u ng=4
-XM2 fb INN tail tail sg13_lv_pmos w=20u l=0.5u ng=4
+XM1 fa INP tail tail sg13_lv_pmos w=10u l=0.5u ng=2
+XM2 fb INN tail tail sg13_lv_pmos w=10u l=0.5u ng=2
 
 * return the pair's gate current
 * This NMOS, gate on IN and channel on VSS, draws tunnelling current out of
-* IN. At 0.6 of the input device's gate area it takes back all but a few pA
-* of what the feedback gate would otherwise carry at every corner, so the
-* output rests near its reset level and hardly moves after a release. The
-* pair's area is then no longer bounded by its gate current.
-XMG VSS INN VSS VSS sg13_lv_nmos w=12u l=0.5u ng=4
+* IN. At 0.9 of the input device's gate area it takes back all but about
+* 2 pA of the 2 to 22 pA that the feedback gate would otherwise carry, so
+* the output rests near its reset level and hardly moves after a release.
+XMG VSS INN VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2
 
 * folding sinks, 20 uA each, long for output resistance and 1/f noise
 XMSA fa vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20

@@ -30,10 +30,10 @@ MSGA     nmos   4     8     1   vcp    vbn    VSS
 MAA      pmos   0.3   10    1   vcp    vcp    VDD
 MT       pmos   192   2     24  tail   vbp    VDD
 DUMA     pmos   5     0.5   1   tail   tail   tail
-M2.a     pmos   10    0.5   2   fb     IN     tail
-M1.a     pmos   10    0.5   2   fa     VREF   tail
-M1.b     pmos   10    0.5   2   fa     VREF   tail
-M2.b     pmos   10    0.5   2   fb     IN     tail
+M2.a     pmos   5     0.5   1   fb     IN     tail
+M1.a     pmos   5     0.5   1   fa     VREF   tail
+M1.b     pmos   5     0.5   1   fa     VREF   tail
+M2.b     pmos   5     0.5   1   fb     IN     tail
 DUMB     pmos   5     0.5   1   tail   tail   tail
 MSA.a    nmos   40    8     5   fa     vbn    VSS
 MSB.a    nmos   40    8     5   fb     vbn    VSS
@@ -53,7 +53,7 @@ MLCB     pmos   8     1     2   db     vcp    pb
 MO       nmos   4     2     1   OUT    first  VSS
 MOP      pmos   136   2     17  OUT    vbp    VDD
 MN       nmos   0.15  0.5   1   IN     gn     x
-MG       nmos   12    0.5   4   VSS    IN     VSS
+MG       nmos   9     0.5   2   VSS    IN     VSS
 MP       pmos   0.15  0.5   1   IN     gp     x
 INV1P    pmos   0.6   0.13  1   rb     RESET  VDD
 INV1N    nmos   0.3   0.13  1   rb     RESET  VSS
