@@ -5,41 +5,12 @@ Vsupply VDD 0 {vdd}
 VSS VSS 0 0
 Vlow LOW 0 0
 
-* Loop copies
-* Each loop is broken at its amplifier's inverting input (Middlebrook). In
-* each pair, the first copy takes the voltage injection and the second the
-* current injection, so that one AC run gives both. The peak detector feeds
-* the inputs from the shaper's rest level.
-.subckt loop_main LOW VDD VSS FBX FBD
-Iref VDD IREF DC 1u
-Rref VDD IREF 100Meg
-Xbias IREF LOW VREF VREFB VX VOREF IWEAK IBPRE IBGAIN IBSHAPER IBPEAK IBDIFF VDD VSS bias
-Vshaped SHAPED VSS 0.65
-Xpeak SHAPED HELD BASE LOW LOW LOW IBPEAK VDD VSS peakdet
-Xcore HELD BASE OUT OUTREF IBDIFF FBX FBD REFFB REFFB VDD VSS diffamp_core
-Cout OUT VSS 2p
-Coutref OUTREF VSS 2p
-Cpre IBPRE VSS 10f
-Cgain IBGAIN VSS 10f
-Cshaper IBSHAPER VSS 10f
-Cweak IWEAK VSS 10f
-.ends loop_main
-
-.subckt loop_reference LOW VDD VSS FBX FBD
-Iref VDD IREF DC 1u
-Rref VDD IREF 100Meg
-Xbias IREF LOW VREF VREFB VX VOREF IWEAK IBPRE IBGAIN IBSHAPER IBPEAK IBDIFF VDD VSS bias
-Vshaped SHAPED VSS 0.65
-Xpeak SHAPED HELD BASE LOW LOW LOW IBPEAK VDD VSS peakdet
-Xcore HELD BASE OUT OUTREF IBDIFF NEG NEG FBX FBD VDD VSS diffamp_core
-Cout OUT VSS 2p
-Coutref OUTREF VSS 2p
-Cpre IBPRE VSS 10f
-Cgain IBGAIN VSS 10f
-Cshaper IBSHAPER VSS 10f
-Cweak IWEAK VSS 10f
-.ends loop_reference
-
+* Loops broken at both amplifiers' inverting inputs (Middlebrook)
+* One copy carries a voltage and a current injection at each break, and
+* successive AC runs switch them on in turn. A deck of eight copies, each
+* with its own bias block, lost its operating point at slow_cold, and the
+* transient fallback could not settle the bias block's gate-line filters.
+* The peak detector feeds the inputs from the shaper's rest level.
 .subckt loop_both LOW VDD VSS FBXA FBDA FBXB FBDB
 Iref VDD IREF DC 1u
 Rref VDD IREF 100Meg
@@ -55,39 +26,11 @@ Cshaper IBSHAPER VSS 10f
 Cweak IWEAK VSS 10f
 .ends loop_both
 
-Xmain1 LOW VDD VSS FBX1 FBD1 loop_main
-Vinj1 FBX1 FBD1 DC 0 AC 1
-Xmain2 LOW VDD VSS FBX2 FBD2 loop_main
-Vinj2 FBX2 FBD2 DC 0 AC 0
-Iinj2 VSS FBD2 DC 0 AC 1
-
-Xref3 LOW VDD VSS FBX3 FBD3 loop_reference
-Vinj3 FBX3 FBD3 DC 0 AC 1
-Xref4 LOW VDD VSS FBX4 FBD4 loop_reference
-Vinj4 FBX4 FBD4 DC 0 AC 0
-Iinj4 VSS FBD4 DC 0 AC 1
-
-* Both loops broken at once
-* The two amplifiers share their network, so their loops are coupled. Equal
-* injections at both breaks give the common-mode loop (unity feedback) and
-* opposite ones the differential loop, each measured on the first amplifier.
-Xcommon5 LOW VDD VSS FBX5 FBD5 FBY5 FBE5 loop_both
-Vinj5 FBX5 FBD5 DC 0 AC 1
-Vinj5b FBY5 FBE5 DC 0 AC 1
-Xcommon6 LOW VDD VSS FBX6 FBD6 FBY6 FBE6 loop_both
-Vinj6 FBX6 FBD6 DC 0 AC 0
-Vinj6b FBY6 FBE6 DC 0 AC 0
-Iinj6 VSS FBD6 DC 0 AC 1
-Iinj6b VSS FBE6 DC 0 AC 1
-
-Xdiff7 LOW VDD VSS FBX7 FBD7 FBY7 FBE7 loop_both
-Vinj7 FBX7 FBD7 DC 0 AC 1
-Vinj7b FBY7 FBE7 DC 0 AC -1
-Xdiff8 LOW VDD VSS FBX8 FBD8 FBY8 FBE8 loop_both
-Vinj8 FBX8 FBD8 DC 0 AC 0
-Vinj8b FBY8 FBE8 DC 0 AC 0
-Iinj8 VSS FBD8 DC 0 AC 1
-Iinj8b VSS FBE8 DC 0 AC -1
+Xloop LOW VDD VSS FBXA FBDA FBXB FBDB loop_both
+Vinja FBXA FBDA DC 0 AC 0
+Vinjb FBXB FBDB DC 0 AC 0
+Iinja VSS FBDA DC 0 AC 0
+Iinjb VSS FBDB DC 0 AC 0
 
 .include ../circuits/bias.sp
 .include ../circuits/peakdet.sp
@@ -96,62 +39,57 @@ Iinj8b VSS FBE8 DC 0 AC -1
 .control
 set num_threads=1
 op
-ac dec 40 1k 1G
 
-* Main loop
-let tv = -v(FBD1)/v(FBX1)
-let ti = -(1 + i(Vinj2))/i(Vinj2)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-let turns = 360*floor((loop_deg[0] + 180)/360)
-meas ac f_main when loop_db=0
-meas ac phase_main find loop_deg at=f_main
-let pm = 180 + phase_main - turns
-let f_mhz = f_main/1e6
-echo "crossover_mhz = $&f_mhz"
-echo "pm_deg = $&pm"
+* Loops in order: main, reference, common mode, differential
+* The common-mode loop takes equal injections at both breaks, where each
+* amplifier is a unity follower, and the differential loop opposite ones.
+* Both are read on the main amplifier.
+set names = ( main reference common differential )
+set mag_a = ( 1 0 1 1 )
+set mag_b = ( 0 1 1 1 )
+set phase_b = ( 0 0 0 180 )
+foreach index 1 2 3 4
 
-* Reference buffer loop
-let tv = -v(FBD3)/v(FBX3)
-let ti = -(1 + i(Vinj4))/i(Vinj4)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-let turns = 360*floor((loop_deg[0] + 180)/360)
-meas ac f_reference when loop_db=0
-meas ac phase_reference find loop_deg at=f_reference
-let pm = 180 + phase_reference - turns
-let f_mhz = f_reference/1e6
-echo "crossover_mhz = $&f_mhz"
-echo "pm_deg = $&pm"
+  * voltage injection
+  alter Iinja acmag=0
+  alter Iinjb acmag=0
+  alter Vinja acmag=$mag_a[$index]
+  alter Vinjb acmag=$mag_b[$index]
+  alter Vinjb acphase=$phase_b[$index]
+  ac dec 40 1k 1G
+  set voltage_plot = $curplot
+  if $mag_a[$index] > 0
+    let tv = -v(FBDA)/v(FBXA)
+  else
+    let tv = -v(FBDB)/v(FBXB)
+  end
 
-* Common-mode loop
-let tv = -v(FBD5)/v(FBX5)
-let ti = -(1 + i(Vinj6))/i(Vinj6)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-let turns = 360*floor((loop_deg[0] + 180)/360)
-meas ac f_common when loop_db=0
-meas ac phase_common find loop_deg at=f_common
-let pm = 180 + phase_common - turns
-let f_mhz = f_common/1e6
-echo "crossover_mhz = $&f_mhz"
-echo "pm_deg = $&pm"
+  * current injection
+  alter Vinja acmag=0
+  alter Vinjb acmag=0
+  alter Iinja acmag=$mag_a[$index]
+  alter Iinjb acmag=$mag_b[$index]
+  alter Iinjb acphase=$phase_b[$index]
+  ac dec 40 1k 1G
+  if $mag_a[$index] > 0
+    let ti = -(1 + i(Vinja))/i(Vinja)
+  else
+    let ti = -(1 + i(Vinjb))/i(Vinjb)
+  end
 
-* Differential loop
-let tv = -v(FBD7)/v(FBX7)
-let ti = -(1 + i(Vinj8))/i(Vinj8)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-let turns = 360*floor((loop_deg[0] + 180)/360)
-meas ac f_differential when loop_db=0
-meas ac phase_differential find loop_deg at=f_differential
-let pm = 180 + phase_differential - turns
-let f_mhz = f_differential/1e6
-echo "crossover_mhz = $&f_mhz"
-echo "pm_deg = $&pm"
+  * combine the two runs into the loop gain
+  let tv = {$voltage_plot}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loop_db = db(loop)
+  let loop_deg = 180/pi*cph(loop)
+  let turns = 360*floor((loop_deg[0] + 180)/360)
+  meas ac f_cross when loop_db=0
+  meas ac phase_cross find loop_deg at=f_cross
+  let pm = 180 + phase_cross - turns
+  let f_mhz = f_cross/1e6
+  echo "loop = $names[$index]"
+  echo "crossover_mhz = $&f_mhz"
+  echo "pm_deg = $&pm"
+end
 .endc
 .end
