@@ -36,14 +36,18 @@ XMpcopy PBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ 2 uA into the PMOS dio
 XMpdiode PBIAS PBIAS VDD VDD sg13_lv_pmos w=3.2u l=2u ng=1 $ PMOS reference, 2 uA, same length as the sources
 
 * low-pass in front of the follower
-* Three 40 kohm and 1 pF sections cut the shaper's 20 MHz supply residue by
-* about 130 for the same 120 ns of delay as two sections at 2.7 MHz.
-XRa IN LP1 VSS rhigh w=1u l=26.5u $ 40 kohm
-XCa LP1 VSS cap_cmim w=26u l=26u $ 1 pF
+* The sections are tapered by four in impedance, so that each barely loads the
+* one before it. Three equal 40 kohm and 1 pF sections interacted into a
+* ladder with a 5 RC dominant time constant (0.3 us at slow_cold), which left
+* the 0.5 us range's samples up to 5 mV short of the shaper output. This ladder
+* cuts the 20 MHz supply residue by the same factor of about 140 and settles
+* in a quarter of the time.
+XRa IN LP1 VSS rhigh w=1u l=6.6u $ 10 kohm
+XCa LP1 VSS cap_cmim w=52u l=52u $ 4 pF
 XRb LP1 LP2 VSS rhigh w=1u l=26.5u $ 40 kohm
 XCb LP2 VSS cap_cmim w=26u l=26u $ 1 pF
-XRc LP2 LP3 VSS rhigh w=1u l=26.5u $ 40 kohm
-XCc LP3 VSS cap_cmim w=26u l=26u $ 1 pF
+XRc LP2 LP3 VSS rhigh w=1u l=106u $ 160 kohm
+XCc LP3 VSS cap_cmim w=12.9u l=12.9u $ 0.25 pF, with the follower's gate
 
 * NMOS follower and sink
 * The follower sits in an isolated p-well tied to its source, which removes the
@@ -80,6 +84,8 @@ XBheld CH HELD PBIAS VDD VSS peakdet_buffer
 XBbase CF BASE PBIAS VDD VSS peakdet_buffer
 
 * estimated wire loads
+Cw_lp1 LP1 VSS 5f
+Cw_lp2 LP2 VSS 5f
 Cw_lp LP3 VSS 5f
 Cw_vfol VFOL VSS 5f
 Cw_vlogic VLOGIC VSS 5f
