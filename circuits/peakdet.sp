@@ -36,12 +36,11 @@ XMpcopy PBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ 2 uA into the PMOS dio
 XMpdiode PBIAS PBIAS VDD VDD sg13_lv_pmos w=3.2u l=2u ng=1 $ PMOS reference, 2 uA, same length as the sources
 
 * low-pass in front of the follower
-* The sections are tapered by four in impedance, so that each barely loads the
-* one before it. Three equal 40 kohm and 1 pF sections interacted into a
-* ladder with a 5 RC dominant time constant (0.3 us at slow_cold), which left
-* the 0.5 us range's samples up to 5 mV short of the shaper output. This ladder
-* cuts the 20 MHz supply residue by the same factor of about 140 and settles
-* in a quarter of the time.
+* Taper the three sections by four in impedance so that each barely loads the
+* one before it. Equal sections form a ladder whose slowest pole is 5 RC (200 ns
+* at tt, 0.3 us at slow_cold), and the 0.5 us range then sampled the follower
+* input up to 5 mV short of the shaper output. The tapered ladder has its
+* slowest pole at 86 ns and still cuts the 20 MHz supply residue by about 140.
 XRa IN LP1 VSS rhigh w=1u l=6.6u $ 10 kohm
 XCa LP1 VSS cap_cmim w=52u l=52u $ 4 pF
 XRb LP1 LP2 VSS rhigh w=1u l=26.5u $ 40 kohm
