@@ -170,3 +170,22 @@ Supply reaching the preamplifier through its wiring
 With the extracted preamplifier in the channel, ``psrr`` at tt read 369 e- against 239 e- on the schematic. The devices were not the cause: the extraction without its wiring capacitors reads 252 e-, below the schematic, whose devices carry the kit's estimated overlap capacitance. Removing the wiring capacitors of one group of nets at a time, in plain ngspice on the bench's netlist, pointed at three couplings. The mirror's gate line db, which moves 1.1 times as much as VDD, ran beside ``first`` in the load channel (8.7 fF) and beside vcn in the cascode channel (19.6 fF). The NMOS bias line vbn ran beside vbp in the spine, sorted by name (25 fF). IN took 0.72 fF from nets that follow VDD (VDD, gp, vbp, vbpd, vcp and db), mostly where its three tracks cross the spine's columns. ``first`` now has VSS columns on both sides, and the bias lines are grouped in the spine and in every channel, the PMOS ones and the mirror nodes beside VDD and the NMOS ones beside VSS, with a VSS track across the spine between the groups where no supply track separates them. ``psrr`` at tt reads 317 e- (extracted preamplifier, ``signoff sim signoff/channel.toml psrr --corner tt``).
 
 Moving IN's column to the right end of the spine, so that its tracks cross no supply-following column, gave 288 e-. With that layout Magic's flat netlist stalled in ``preamp_cdet`` at fast_hot, in the second transient, for more than 18 min of CPU against 1.8 min before (twice, with two shield variants), while the merged netlist ran in 0.6 min. The cause was not found, so IN stays at the left of the spine. The remaining transfer is mostly the tail node, which follows the supply through the PMOS current sources and reaches IN through the input devices' own gate-source coupling, and is a matter of the circuit.
+
+Loop benches without an operating point at slow_cold
+----------------------------------------------------
+
+``stability_shaper`` and ``stability_diffamp`` held four and eight copies of their circuits, each with its own bias block, and at slow_cold the DC operating point failed. ngspice then fell back on a 10 us transient, which cannot settle the bias block's filters of 100 to 300 us, so the shaper's run was void and the difference amplifier's bias copies stayed off. Each bench now holds one copy with both loops broken by 0 V sources, and successive AC runs switch the voltage and the current injection on in turn, which is the same Middlebrook measurement. The phase margins at slow_cold read 67.3 and 79.5 degrees, and tt and fast_hot are as before (``stability_shaper``, ``stability_diffamp``, extracted preamplifier).
+
+Follower input low-pass too slow for the short range
+----------------------------------------------------
+
+gain_500ns read 162.2 mV/fC at slow_cold with the extracted preamplifier, and inl_500ns 2.95 % FS. The follower's input low-pass of three equal 40 kohm and 1 pF sections has its slowest pole at 5 RC, about 0.3 us at slow_cold, so at the hold the follower's input lagged the shaper output by about 9 % of the step, and at the freeze it was still recovering from the previous reset. A ladder model fed with the simulated shaper output reproduced the errors of -2.1 to +4.8 mV per event. The sections are now tapered by four in impedance (10 kohm and 4 pF, 40 kohm and 1 pF, 160 kohm and 0.25 pF), which puts the slowest pole at 86 ns and keeps a rejection of about 140 at 20 MHz against 158. linearity_500ns reads 175.6, 202.2 and 218.6 mV/fC at slow_cold, tt and fast_hot. The ladder change took inl_2us at slow_cold from 1.12 to 1.27 % FS.
+
+A wider mirror load and a shorter output driver in the difference amplifier, which would keep its input pair saturated at full scale at slow_cold (its ratio falls from 2.33 to 2.22 at 1.33 fC there), gave 185.2 mV/fC at slow_cold and an inl_2us of 0.23 % FS there, but the linearity_2us run at fast_hot then exceeded signoff's 30 min limit with the analog clock, and the change was withdrawn.
+
+Preamplifier output creeping after each release
+-----------------------------------------------
+
+inl_2us at fast_hot (1.69 % FS), rearm_residual at fast_hot (1.71 % FS), inl_500ns at tt (1.35 % FS), release_step and arrival_spread share one cause, found from the waveforms of the extracted preamplifier. After each release the preamplifier output sits 1.8 to 3.3 mV off VREF and moves 0.3 to 0.6 mV/us while it relaxes through the feedback gate in weak inversion, over about 30 us. Between the freeze and the hold each event loses a different share of that move, which depends on the time since the last release and on the event before. The shaper, the follower and the difference amplifier pass the preamplifier output on with a steady ratio of 10.1 to 10.4.
+
+At fast_hot, about 3.5 mV of the release step came from the gate ramp current, which reaches x through the wiring and the gate NMOS and is left on Cf across the 1.4 Mohm series resistor when the gate shuts, and the 21.5 pA of input gate current moved the output by 0.43 mV/us. The gate NMOS is now 0.15 um wide (the replica's fingers with it, so I0 stays about 25 pA), x runs at the foot of its channel away from the gate lines (gn to x fell from 1.69 to 0.41 fF), and an NMOS of 9 um2 with its gate on IN returns the input pair's gate current by its own tunnelling, which leaves about 2 pA for the feedback gate. release_step reads 1.69 mV at fast_hot and 1.15 mV at tt (``arrival``, extracted preamplifier), against 3.68 and 2.08 mV before. arrival_spread became worse, 228 e- at fast_hot and 90 e- at tt against 136 and 59, because the gate current had partly cancelled the relaxation's slope at the first arrival. A second attempt with an input pair of twice the area and a larger return device gave 261 e- at fast_hot and 49.6 e- at slow_cold, lost the operating point of ``preamp_cdet`` at slow_cold and moved the planted layout fault's context, and was withdrawn. The row needs the baseline slope at every arrival equal within about 0.05 mV/us, that is a net current at IN constant within about 2.5 pA.
