@@ -15,14 +15,19 @@ XM2 d1 INN tail tail sg13_lv_pmos w=8u l=2u ng=2
 XM3 d1 d1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XM4 o1 d1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 
-* output stage
-* twice the mirror density so that its gate rests where the mirror does
-XM5 OUT o1 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XM6 OUT pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+* output stage, 4 uA
+* the mirror's current density, so that its gate rests where the mirror does
+* The source charges both 15 pF filters through the power-up bypass, so it
+* sets how soon VREF follows the level after the bias starts.
+XM5 OUT o1 VSS VSS sg13_lv_nmos w=8u l=2u ng=4
+XM6 OUT pbias VDD VDD sg13_lv_pmos w=16u l=1u ng=4
 
 * compensation
+* The nulling resistor stays well under 1/gm of the input pair. Above its zero
+* the gain flattens at gm1 Rz, and at 95 kohm that shelf stayed above unity
+* to 40 MHz at ss, -20 C.
 XCC OUT cz cap_cmim w=20u l=20u
-XRZ cz o1 VSS rhigh w=0.5u l=35u
+XRZ cz o1 VSS rhigh w=0.5u l=9u
 
 * estimated wire loads
 Cw_o1 o1 VSS 2f
@@ -56,10 +61,11 @@ XR10 n9 VOUT VSS rhigh w=0.5u l=660u
 XCF VOUT VSS cap_cmim w=98.5u l=98.5u
 XINV1 BYPASS bypass_n VDD VSS bias_inverter
 XINV2 bypass_n bypass_d VDD VSS bias_inverter
-* narrow switch keeps the release injection under 0.2 mV on the filter
-XMBYP VIN bypass_d bypass_s VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* 60 kohm in series isolates the buffer from the 10 pF above 270 kHz, so its phase margin holds in bypass
-XRBYP bypass_s VOUT VSS rhigh w=0.5u l=20u
+* The switch sees only 0.7 V of gate drive above a 0.4 V source at ss, 1.08 V,
+* -20 C, so it is wide. Its release charge is under 0.05 mV on 15 pF.
+XMBYP VIN bypass_d bypass_s VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* 18 kohm in series isolates the buffer from the 15 pF, so its phase margin holds in bypass
+XRBYP bypass_s VOUT VSS rhigh w=0.5u l=6.6u
 .ends bias_filter
 
 * VX divider, 4:1 as in the gain stage
