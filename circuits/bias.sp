@@ -62,7 +62,7 @@ XCF VOUT VSS cap_cmim w=98.5u l=98.5u
 XINV1 BYPASS bypass_n VDD VSS bias_inverter
 XINV2 bypass_n bypass_d VDD VSS bias_inverter
 * The switch sees only 0.7 V of gate drive above a 0.4 V source at ss, 1.08 V,
-* -20 C, so it is wide. Its release charge is under 0.05 mV on 15 pF.
+* -20 C, so it is wide. Its release charge moves the 15 pF by about 0.1 mV.
 XMBYP VIN bypass_d bypass_s VSS sg13_lv_nmos w=2u l=0.13u ng=1
 * 18 kohm in series isolates the buffer from the 15 pF, so its phase margin holds in bypass
 XRBYP bypass_s VOUT VSS rhigh w=0.5u l=6.6u
