@@ -25,9 +25,10 @@ XM6 OUT pbias VDD VDD sg13_lv_pmos w=16u l=1u ng=4
 * compensation
 * The nulling resistor stays well under 1/gm of the input pair. Above its zero
 * the gain flattens at gm1 Rz, and at 95 kohm that shelf stayed above unity
-* to 40 MHz at ss, -20 C.
+* to 40 MHz at ss, -20 C. At 9 um the noise bench's operating point did not
+* converge at tt, so the resistor is 10 um.
 XCC OUT cz cap_cmim w=20u l=20u
-XRZ cz o1 VSS rhigh w=0.5u l=9u
+XRZ cz o1 VSS rhigh w=0.5u l=10u
 
 * estimated wire loads
 Cw_o1 o1 VSS 2f
