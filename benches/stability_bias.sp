@@ -8,7 +8,7 @@ VSS VSS 0 0
 .subckt vrefb_copy BYPASS VDD VSS FBX FBD
 Iib VDD IB DC 1u
 Vlevel LEVEL VSS 0.35
-Xamp LEVEL FBX FBD IB VDD VSS bias_opamp
+Xamp LEVEL FBX FBD IB VDD VSS bias_opamp drive=4
 Xfilter FBD VREF BYPASS VDD VSS bias_filter
 Cgate VREF VSS 50f
 Iweak VDD IWEAK DC 10n
@@ -17,7 +17,7 @@ Ivx VDD IBVX DC 1u
 Vshape VSHAPE VSS 0.64
 Xfiltervx FBD VXIN BYPASS VDD VSS bias_filter
 Xdivider VSHAPE VXMID VX VSS bias_divider
-Xvx VXIN VXMID VX IBVX VDD VSS bias_opamp
+Xvx VXIN VXMID VX IBVX VDD VSS bias_opamp drive=1
 Rgain VX VGAIN 50k
 Vgain VGAIN VSS 0.35
 .ends vrefb_copy
@@ -28,7 +28,7 @@ Iib VDD IB DC 1u
 Vrefb VREFB VSS 0.35
 Vshape VSHAPE VSS 0.64
 Xdivider VSHAPE FBD VX VSS bias_divider
-Xamp VREFB FBX VX IB VDD VSS bias_opamp
+Xamp VREFB FBX VX IB VDD VSS bias_opamp drive=1
 Rgain VX VGAIN 50k
 Vgain VGAIN VSS 0.35
 .ends vx_copy

@@ -1,7 +1,7 @@
 * Channel bias and references
 
 * two-stage reference buffer amplifier
-.subckt bias_opamp INP INN OUT IB VDD VSS
+.subckt bias_opamp INP INN OUT IB VDD VSS drive=4
 * bias current in, PMOS gate out
 XMB IB IB VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMB2 pbias IB VSS VSS sg13_lv_nmos w=2u l=2u ng=1
@@ -15,12 +15,10 @@ XM2 d1 INN tail tail sg13_lv_pmos w=8u l=2u ng=2
 XM3 d1 d1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XM4 o1 d1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 
-* output stage, 4 uA
+* output stage, drive times 1 uA
 * the mirror's current density, so that its gate rests where the mirror does
-* The source charges both 15 pF filters through the power-up bypass, so it
-* sets how soon VREF follows the level after the bias starts.
-XM5 OUT o1 VSS VSS sg13_lv_nmos w=8u l=2u ng=4
-XM6 OUT pbias VDD VDD sg13_lv_pmos w=16u l=1u ng=4
+XM5 OUT o1 VSS VSS sg13_lv_nmos w={2u*drive} l=2u ng={drive}
+XM6 OUT pbias VDD VDD sg13_lv_pmos w={4u*drive} l=1u ng={drive}
 
 * compensation
 * The nulling resistor stays well under 1/gm of the input pair. Above its zero
@@ -174,7 +172,9 @@ XMOC7 ibvx vcpmf o7 VDD sg13_lv_pmos w=4u l=1u ng=1
 XMO8 o8 vpmf VDD VDD sg13_lv_pmos w=8u l=4u ng=1
 XMOC8 vlevel vcpmf o8 VDD sg13_lv_pmos w=4u l=1u ng=1
 XRREF vlevel VSS VSS rhigh w=0.5u l=105u
-XBUFREF vlevel VREFB VREFB ibref VDD VSS bias_opamp
+* The buffer sources 4 uA, because it charges both 15 pF filters through the
+* power-up bypass and so sets how soon VREF follows the level after the bias starts.
+XBUFREF vlevel VREFB VREFB ibref VDD VSS bias_opamp drive=4
 
 * VREF filter
 XFILTER VREFB VREF BYPASS VDD VSS bias_filter
@@ -206,7 +206,8 @@ XMRB VSS vfollow VOREF VOREF sg13_lv_pmos w=10u l=2u ng=2
 * VX, the gain stage divider replica held at the filtered VREFB
 XFILTERVX VREFB vxin BYPASS VDD VSS bias_filter
 XDIVIDER vshape vxmid VX VSS bias_divider
-XBUFVX vxin vxmid VX ibvx VDD VSS bias_opamp
+* 1 uA, at which its systematic offset leaves the gain stage's rest as designed
+XBUFVX vxin vxmid VX ibvx VDD VSS bias_opamp drive=1
 
 * weak current for the feedback gate replica, IREF/100
 XMI1 IREF IREF VSS VSS sg13_lv_nmos w=20u l=2u ng=10
