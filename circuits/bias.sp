@@ -1,7 +1,7 @@
 * Channel bias and references
 
 * two-stage reference buffer amplifier
-.subckt bias_opamp INP INN OUT IB VDD VSS
+.subckt bias_opamp INP INN OUT IB VDD VSS drive=4
 * bias current in, PMOS gate out
 XMB IB IB VSS VSS sg13_lv_nmos w=2u l=2u ng=1
 XMB2 pbias IB VSS VSS sg13_lv_nmos w=2u l=2u ng=1
@@ -15,14 +15,18 @@ XM2 d1 INN tail tail sg13_lv_pmos w=8u l=2u ng=2
 XM3 d1 d1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 XM4 o1 d1 VSS VSS sg13_lv_nmos w=1u l=2u ng=1
 
-* output stage
-* twice the mirror density so that its gate rests where the mirror does
-XM5 OUT o1 VSS VSS sg13_lv_nmos w=2u l=2u ng=1
-XM6 OUT pbias VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+* output stage, drive times 1 uA
+* the mirror's current density, so that its gate rests where the mirror does
+XM5 OUT o1 VSS VSS sg13_lv_nmos w={2u*drive} l=2u ng={drive}
+XM6 OUT pbias VDD VDD sg13_lv_pmos w={4u*drive} l=1u ng={drive}
 
 * compensation
+* The nulling resistor stays well under 1/gm of the input pair. Above its zero
+* the gain flattens at gm1 Rz, and at 95 kohm that shelf stayed above unity
+* to 40 MHz at ss, -20 C. At 9 um the noise bench's operating point did not
+* converge at tt, so the resistor is 10 um.
 XCC OUT cz cap_cmim w=20u l=20u
-XRZ cz o1 VSS rhigh w=0.5u l=35u
+XRZ cz o1 VSS rhigh w=0.5u l=10u
 
 * estimated wire loads
 Cw_o1 o1 VSS 2f
@@ -56,10 +60,11 @@ XR10 n9 VOUT VSS rhigh w=0.5u l=660u
 XCF VOUT VSS cap_cmim w=98.5u l=98.5u
 XINV1 BYPASS bypass_n VDD VSS bias_inverter
 XINV2 bypass_n bypass_d VDD VSS bias_inverter
-* narrow switch keeps the release injection under 0.2 mV on the filter
-XMBYP VIN bypass_d bypass_s VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* 60 kohm in series isolates the buffer from the 10 pF above 270 kHz, so its phase margin holds in bypass
-XRBYP bypass_s VOUT VSS rhigh w=0.5u l=20u
+* The switch sees only 0.7 V of gate drive above a 0.4 V source at ss, 1.08 V,
+* -20 C, so it is wide. Its release charge moves the 15 pF by about 0.1 mV.
+XMBYP VIN bypass_d bypass_s VSS sg13_lv_nmos w=2u l=0.13u ng=1
+* 18 kohm in series isolates the buffer from the 15 pF, so its phase margin holds in bypass
+XRBYP bypass_s VOUT VSS rhigh w=0.5u l=6.6u
 .ends bias_filter
 
 * VX divider, 4:1 as in the gain stage
@@ -167,7 +172,9 @@ XMOC7 ibvx vcpmf o7 VDD sg13_lv_pmos w=4u l=1u ng=1
 XMO8 o8 vpmf VDD VDD sg13_lv_pmos w=8u l=4u ng=1
 XMOC8 vlevel vcpmf o8 VDD sg13_lv_pmos w=4u l=1u ng=1
 XRREF vlevel VSS VSS rhigh w=0.5u l=105u
-XBUFREF vlevel VREFB VREFB ibref VDD VSS bias_opamp
+* The buffer sources 4 uA, because it charges both 15 pF filters through the
+* power-up bypass and so sets how soon VREF follows the level after the bias starts.
+XBUFREF vlevel VREFB VREFB ibref VDD VSS bias_opamp drive=4
 
 * VREF filter
 XFILTER VREFB VREF BYPASS VDD VSS bias_filter
@@ -199,7 +206,8 @@ XMRB VSS vfollow VOREF VOREF sg13_lv_pmos w=10u l=2u ng=2
 * VX, the gain stage divider replica held at the filtered VREFB
 XFILTERVX VREFB vxin BYPASS VDD VSS bias_filter
 XDIVIDER vshape vxmid VX VSS bias_divider
-XBUFVX vxin vxmid VX ibvx VDD VSS bias_opamp
+* 1 uA, at which its systematic offset leaves the gain stage's rest as designed
+XBUFVX vxin vxmid VX ibvx VDD VSS bias_opamp drive=1
 
 * weak current for the feedback gate replica, IREF/100
 XMI1 IREF IREF VSS VSS sg13_lv_nmos w=20u l=2u ng=10
