@@ -189,3 +189,8 @@ Preamplifier output creeping after each release
 inl_2us at fast_hot (1.69 % FS), rearm_residual at fast_hot (1.71 % FS), inl_500ns at tt (1.35 % FS), release_step and arrival_spread share one cause, found from the waveforms of the extracted preamplifier. After each release the preamplifier output sits 1.8 to 3.3 mV off VREF and moves 0.3 to 0.6 mV/us while it relaxes through the feedback gate in weak inversion, over about 30 us. Between the freeze and the hold each event loses a different share of that move, which depends on the time since the last release and on the event before. The shaper, the follower and the difference amplifier pass the preamplifier output on with a steady ratio of 10.1 to 10.4.
 
 At fast_hot, about 3.5 mV of the release step came from the gate ramp current, which reaches x through the wiring and the gate NMOS and is left on Cf across the 1.4 Mohm series resistor when the gate shuts, and the 21.5 pA of input gate current moved the output by 0.43 mV/us. The gate NMOS is now 0.15 um wide (the replica's fingers with it, so I0 stays about 25 pA), x runs at the foot of its channel away from the gate lines (gn to x fell from 1.69 to 0.41 fF), and an NMOS of 9 um2 with its gate on IN returns the input pair's gate current by its own tunnelling, which leaves about 2 pA for the feedback gate. release_step reads 1.69 mV at fast_hot and 1.15 mV at tt (``arrival``, extracted preamplifier), against 3.68 and 2.08 mV before. arrival_spread became worse, 228 e- at fast_hot and 90 e- at tt against 136 and 59, because the gate current had partly cancelled the relaxation's slope at the first arrival. A second attempt with an input pair of twice the area and a larger return device gave 261 e- at fast_hot and 49.6 e- at slow_cold, lost the operating point of ``preamp_cdet`` at slow_cold and moved the planted layout fault's context, and was withdrawn. The row needs the baseline slope at every arrival equal within about 0.05 mV/us, that is a net current at IN constant within about 2.5 pA.
+
+Magic's flat netlist stalling in ngspice
+----------------------------------------
+
+After the gate-current return and the new track order were merged, ``preamp_cdet`` on Magic's flat netlist ran for more than 7 min of CPU at tt without finishing, against 1.8 min before, as the variant with IN at the right of the spine had done at fast_hot. The merged netlist of the same layout finishes in about 0.6 min at every corner. The flat netlist differs from the merged one only in carrying each finger as its own device, so the stall is numerical and not a behaviour of the circuit. ``signoff/preamp.toml`` therefore signs off on the merged netlist too (its ``extracted`` key), which signoff accepts only when it matches the schematic and holds at least half of Magic's wiring capacitance. The SIGNOFF PASS of ``signoff run signoff/preamp.toml`` on the merged layout took 44 s.

@@ -55,7 +55,7 @@ Figures of the whole channel from `signoff run signoff/channel.toml` on 2026-12-
 
 enc_2us is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench weights the shaper's output noise by the difference of the freeze and hold samples, divides by the signal per charge between them, and lists every device's share grouped by block. The model rows, the logic bench, the reset test and the flow are not built yet. The rows after rearm_stretch are the project's own, in `signoff/channel.toml`. The levels of every node and the saturation margins at the three corners and six crossings are in `doc/levels.rst`, and the crossings' rows in `doc/crossings.rst`.
 
-The preamplifier is drawn (`layout/preamp.py`, 265.6 x 314.5 um, DRC clean, LVS matched, in `signoff run signoff/preamp.toml`). The channel rows still simulate its schematic, which has no estimated wire loads now that it is drawn. With the extracted preamplifier in every channel bench, the event bench took 14.5 min of CPU at tt against 2.7 min, which does not fit CI, so that step is listed as open in `signoff/pending`. The extracted preamplifier's charge gain is within 1.3 % of the schematic's at every corner (`preamp_cdet`).
+The preamplifier is drawn (`layout/preamp.py`, 286.2 x 317.7 um, DRC clean, LVS matched, in `signoff run signoff/preamp.toml`). `make extract` runs the layout match with `signoff extract` and merges the parallel fingers of Magic's netlist (526 transistors) into multi-finger devices (38), keeping every wiring capacitor (`layout/merge_parallel.py`). Both configurations simulate that netlist, so every channel figure above includes the drawn preamplifier's wiring. Magic's flat netlist gives the same charge gain within 0.11 % at tt and fast_hot, but takes three times the CPU, and with some wiring orders it stalled in ngspice (`doc/failures.rst`).
 
 ![Preamplifier layout](doc/preamp_layout.png)
 
