@@ -5,9 +5,9 @@
 XMtail TAIL NBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=3 $ 6 uA, three times the reference, for a 4 MHz loop at slow_cold
 XMinp D2 INP TAIL VSS sg13_lv_nmos w=80u l=2u ng=16 $ weak inversion, 160 um2 for 0.31 mV offset sigma
 XMinn D1 INN TAIL VSS sg13_lv_nmos w=80u l=2u ng=16 $ matched to XMinp
-XMload1 D1 D1 VDD VDD sg13_lv_pmos w=8u l=2u ng=2 $ mirror load, 16 um2, its pole at D1 well above the common-mode crossover
-XMload2 D2 D1 VDD VDD sg13_lv_pmos w=8u l=2u ng=2 $ matched to XMload1
-XMdrive OUT D2 VDD VDD sg13_lv_pmos w=30u l=1u ng=6 $ 7.5 times the load's W/L for the sink's current, short for a small gate load on D2
+XMload1 D1 D1 VDD VDD sg13_lv_pmos w=16u l=1u ng=4 $ mirror load, 16 um2, wide for a low Vsg so the pair stays saturated at full scale at slow_cold
+XMload2 D2 D1 VDD VDD sg13_lv_pmos w=16u l=1u ng=4 $ matched to XMload1
+XMdrive OUT D2 VDD VDD sg13_lv_pmos w=60u l=0.5u ng=12 $ 7.5 times the load's W/L for the sink's current, 30 um2 of gate on D2 as before
 XMsink OUT NBIAS VSS VSS sg13_lv_nmos w=24u l=1u ng=12 $ 24 uA, output pole against the 2 pF pin load above the common-mode crossover
 
 * compensation
