@@ -181,7 +181,7 @@ Follower input low-pass too slow for the short range
 
 gain_500ns read 162.2 mV/fC at slow_cold with the extracted preamplifier, and inl_500ns 2.95 % FS. The follower's input low-pass of three equal 40 kohm and 1 pF sections has its slowest pole at 5 RC, about 0.3 us at slow_cold, so at the hold the follower's input lagged the shaper output by about 9 % of the step, and at the freeze it was still recovering from the previous reset. A ladder model fed with the simulated shaper output reproduced the errors of -2.1 to +4.8 mV per event. The sections are now tapered by four in impedance (10 kohm and 4 pF, 40 kohm and 1 pF, 160 kohm and 0.25 pF), which puts the slowest pole at 86 ns and keeps a rejection of about 140 at 20 MHz against 158. linearity_500ns reads 175.6, 202.2 and 218.6 mV/fC at slow_cold, tt and fast_hot. The ladder change took inl_2us at slow_cold from 1.12 to 1.27 % FS.
 
-A wider mirror load and a shorter output driver in the difference amplifier, which would keep its input pair saturated at full scale at slow_cold (its ratio falls from 2.33 to 2.22 at 1.33 fC there), gave 185.2 mV/fC at slow_cold and an inl_2us of 0.23 % FS there, but the linearity_2us run at fast_hot then exceeded signoff's 30 min limit with the analog clock, and the change was withdrawn.
+A wider mirror load and a shorter output driver in the difference amplifier, which would keep its input pair saturated at full scale at slow_cold (its ratio falls from 2.33 to 2.22 at 1.33 fC there), gave 185.2 mV/fC at slow_cold and an inl_2us of 0.23 % FS there, but the linearity_2us run at fast_hot then exceeded signoff's 30 min limit with the analog clock, and the change was withdrawn at first. With the digital clock the same run finishes in 2.7 min of CPU, so the change is in (linearity_500ns at slow_cold 185.2 mV/fC and 0.58 % FS, against 178.0 and 0.95 without it, extracted preamplifier).
 
 Preamplifier output creeping after each release
 -----------------------------------------------
