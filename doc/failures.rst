@@ -194,3 +194,18 @@ Magic's flat netlist stalling in ngspice
 ----------------------------------------
 
 After the gate-current return and the new track order were merged, ``preamp_cdet`` on Magic's flat netlist ran for more than 7 min of CPU at tt without finishing, against 1.8 min before, as the variant with IN at the right of the spine had done at fast_hot. The merged netlist of the same layout finishes in about 0.6 min at every corner. The flat netlist differs from the merged one only in carrying each finger as its own device, so the stall is numerical and not a behaviour of the circuit. ``signoff/preamp.toml`` therefore signs off on the merged netlist too (its ``extracted`` key), which signoff accepts only when it matches the schematic and holds at least half of Magic's wiring capacitance. The SIGNOFF PASS of ``signoff run signoff/preamp.toml`` on the merged layout took 44 s.
+
+VREF filter not charged when the bypass opens
+---------------------------------------------
+
+vref_release read 49.7 mV at slow_cold. The VREFB buffer sourced only 1 uA into both 15 pF filters, so VREFB itself was still 58 mV low (0.338 V against 0.396 V) when BYPASS opened, and the weak bypass (a 0.3 um switch and 60 kohm) lagged the filter by another 50 mV. The VREFB buffer's output stage now carries 4 uA, its nulling resistor is shorter, and the bypass switch is 2 um wide behind about 18 kohm. The filter's resistor and capacitor are unchanged, so its supply rejection is kept. vref_release reads 0.334, 0.124 and 0.377 mV at tt, slow_cold and fast_hot (``powerup``, extracted preamplifier). The VX buffer keeps its 1 uA stage, so VX stays where it was.
+
+Bias loop margin at the cold crossing
+-------------------------------------
+
+stability_bias read 53.6 degrees at slow_cold_1v32. Above the nulling zero the buffer's gain flattened at about gm1 Rz, which with 95 kohm stayed 2 dB above unity up to 40 MHz. The shorter nulling resistor gives 85.9, 96.5 and 74.8 degrees at tt, slow_cold and fast_hot, and 97.6 and 73.8 degrees at slow_cold_1v32 and fast_hot_1v08 (``stability_bias``).
+
+No level after power-up
+-----------------------
+
+function_powerup reads about zero at every corner. The sequencer, BYPASS and VREF behave as designed, and the first event is meant to be aborted by the bench's second RST_N pulse. The cause is the preamplifier's own bias lines, filtered inside the preamplifier with no power-up bypass: the sink gate line has 1.85 Mohm into about 25 pF, most of it the sinks' gates, and the tail gate line 1.85 Mohm into about 13 pF. In a deck of the bias block and the extracted preamplifier with reset held, the preamplifier output comes within 2 mV of its final level only 112, 167 and 197 us after the ramp at tt, slow_cold and fast_hot, while the bench's second hit comes at 38.5 us. With RST_N released at 190 us the same sequence gives 196.4 mV/fC at tt, so the rest of the channel works. Two switches driven by BYPASS across the two gate-line resistors, tried in a copy of the extracted preamplifier, settled it by 21, 30 and 14 us. That needs a BYPASS port on the preamplifier and a layout change, and at slow_cold possibly a longer power-up count in the sequencer, and is not built yet. Holding RST_N for 250 us in the bench would pass the row but hide the delay, so the bench stays as it is.
