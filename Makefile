@@ -29,8 +29,8 @@ $(BUILD)/gds/preamp.gds: layout/preamp.py
 # Extract the preamplifier and merge its parallel fingers for the channel benches
 extract: $(BUILD)/extracted/preamp_merged.spice
 
-$(BUILD)/extracted/preamp_merged.spice: $(BUILD)/gds/preamp.gds circuits/preamp.sp layout/merge_parallel.py
-	signoff extract signoff/preamp.toml preamp
+$(BUILD)/extracted/preamp_merged.spice: $(BUILD)/gds/preamp.gds circuits/preamp.sp layout/merge_parallel.py layout/extract.toml
+	signoff extract layout/extract.toml preamp
 	python3 layout/merge_parallel.py $(BUILD)/extracted/preamp.spice $@
 
 # Run one event sequence at typical

@@ -46,13 +46,6 @@ XMT tail vbp VDD VDD sg13_lv_pmos w=192u l=2u ng=24
 XM1 fa INP tail tail sg13_lv_pmos w=10u l=0.5u ng=2
 XM2 fb INN tail tail sg13_lv_pmos w=10u l=0.5u ng=2
 
-* return the pair's gate current
-* This NMOS, gate on IN and channel on VSS, draws tunnelling current out of
-* IN. At 0.9 of the input device's gate area it takes back all but about
-* 2 pA of the 2 to 22 pA that the feedback gate would otherwise carry, so
-* the output rests near its reset level and hardly moves after a release.
-XMG VSS INN VSS VSS sg13_lv_nmos w=9u l=0.5u ng=2
-
 * folding sinks, 20 uA each, long for output resistance and 1/f noise
 XMSA fa vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20
 XMSB fb vbn VSS VSS sg13_lv_nmos w=160u l=8u ng=20

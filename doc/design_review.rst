@@ -285,3 +285,55 @@ The second cut changed the difference amplifier, the follower and the bias block
      - ``power`` (0.335 mW at tt).
 
 Checked and found sound in this review: the output swing at slow_cold for a full-scale event, the resistor mismatch of the new difference amplifier (gain only), the supply cancellation between its two amplifiers, settling within the settle count, the isolated p-well (the kit has it, with its own LVS layer), rhigh drawn over a VDD n-well, the core cascodes at slow_cold, the BYPASS release injection, and the new pile-up and purge rule.
+
+Review of the gate-current return
+---------------------------------
+
+To meet the release step, an NMOS of 9 um2 with its gate on IN was added to return the input pair's gate current by its own tunnelling, and the feedback gate's NMOS and the replica were halved in width. Before the change was kept, it was read against the circuits, the extracted netlists, the operating points of the runs behind it and the kit's model files, by hand calculation and without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The NMOS and PMOS tunnelling currents do not track. The return device took 26.4 pA against the input device's 22.0 pA at fast_hot, so the net current at IN changed sign there and the feedback gate ran in its limiting direction. At fast_slow_passives about -12 pA was estimated, which a channel with I0 2.3 sigma low would not carry.
+     - serious
+     - The return device is removed. No single size both keeps the sign over the kit's corners and crossings and cancels most of the current.
+     - ``levels`` (gate current), ``arrival`` at the three corners.
+   * - 39
+     - The release step's gain came mostly from the narrower gate NMOS and the x routing, not from the return device, while arrival_spread rose from 136 to 228 e- at fast_hot and the pedestal changed sign.
+     - serious
+     - The narrower gate NMOS and the x routing are kept without the return device. arrival_spread stays open with its cause in ``doc/failures.rst``.
+     - ``arrival`` at the three corners.
+   * - 40
+     - The ramp's end GN sits on vlow, set by a follower of other size than the one that makes VWEAK, so it sits 17.7 mV below VWEAK at slow_cold and 12.8 mV above at fast_hot. I0 is about 18 pA at tt, 43 pA at fast_hot and 5 to 8 pA at slow_cold rather than 25 pA, and its mismatch spread grows with the halved gate NMOS.
+     - moderate
+     - Not changed yet. The two followers should be identical, and the gate NMOS's width chosen from a mismatch run.
+     - Listed in ``signoff/pending`` (levels_i0). No bench prints I0 yet.
+   * - 41
+     - The return device added about 3 fF of wiring and its gate capacitance to IN, which raised enc_2us at tt from 291.6 to 296.4 e-.
+     - moderate
+     - Gone with the return device.
+     - ``noise``.
+   * - 42
+     - The return device's shot noise and the unmodelled 1/f noise of its tunnelling current.
+     - minor
+     - Gone with the return device.
+     - ``noise``.
+   * - 43
+     - A large capacitance from IN to the cascode row's VSS would couple VSS disturbances onto Cf, and no bench drives VSS.
+     - minor
+     - Gone with the return device. IN's capacitance to VSS is its shield, 30 fF.
+     - ``psrr`` drives VDD only. A VSS injection deck is not built.
+   * - 44
+     - The levels bench prints the input device's gate current less 0.5 pA, not the current that the feedback gate carries.
+     - minor
+     - Not changed yet. With the return device gone the printed figure is again the gate's DC current within the 0.5 pA of leakage.
+     - ``levels``.
+
+The reviewer could not check the sf and fs process corners, slow_hot, fast_cold, or the remaining cause of the arrival spread by hand.

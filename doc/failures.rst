@@ -188,7 +188,7 @@ Preamplifier output creeping after each release
 
 inl_2us at fast_hot (1.69 % FS), rearm_residual at fast_hot (1.71 % FS), inl_500ns at tt (1.35 % FS), release_step and arrival_spread share one cause, found from the waveforms of the extracted preamplifier. After each release the preamplifier output sits 1.8 to 3.3 mV off VREF and moves 0.3 to 0.6 mV/us while it relaxes through the feedback gate in weak inversion, over about 30 us. Between the freeze and the hold each event loses a different share of that move, which depends on the time since the last release and on the event before. The shaper, the follower and the difference amplifier pass the preamplifier output on with a steady ratio of 10.1 to 10.4.
 
-At fast_hot, about 3.5 mV of the release step came from the gate ramp current, which reaches x through the wiring and the gate NMOS and is left on Cf across the 1.4 Mohm series resistor when the gate shuts, and the 21.5 pA of input gate current moved the output by 0.43 mV/us. The gate NMOS is now 0.15 um wide (the replica's fingers with it, so I0 stays about 25 pA), x runs at the foot of its channel away from the gate lines (gn to x fell from 1.69 to 0.41 fF), and an NMOS of 9 um2 with its gate on IN returns the input pair's gate current by its own tunnelling, which leaves about 2 pA for the feedback gate. release_step reads 1.69 mV at fast_hot and 1.15 mV at tt (``arrival``, extracted preamplifier), against 3.68 and 2.08 mV before. arrival_spread became worse, 228 e- at fast_hot and 90 e- at tt against 136 and 59, because the gate current had partly cancelled the relaxation's slope at the first arrival. A second attempt with an input pair of twice the area and a larger return device gave 261 e- at fast_hot and 49.6 e- at slow_cold, lost the operating point of ``preamp_cdet`` at slow_cold and moved the planted layout fault's context, and was withdrawn. The row needs the baseline slope at every arrival equal within about 0.05 mV/us, that is a net current at IN constant within about 2.5 pA.
+At fast_hot, about 3.5 mV of the release step came from the gate ramp current, which reaches x through the wiring and the gate NMOS and is left on Cf across the 1.4 Mohm series resistor when the gate shuts, and the 21.5 pA of input gate current moved the output by 0.43 mV/us. The gate NMOS is now 0.15 um wide (the replica's fingers with it), x runs at the foot of its channel away from the gate lines (gn to x fell from 1.69 to 0.41 fF), and an NMOS of 9 um2 with its gate on IN returned the input pair's gate current by its own tunnelling. release_step read 1.69 mV at fast_hot and 1.15 mV at tt (``arrival``, extracted preamplifier), against 3.68 and 2.08 mV before. arrival_spread became worse, 228 e- at fast_hot and 90 e- at tt against 136 and 59, because the gate current had partly cancelled the relaxation's slope at the first arrival. The review of this change (``doc/design_review.rst``, findings 38 to 44) showed that the return device took more current than the input device at fast_hot, so the net current at IN changed sign, and that the release step's gain came mostly from the narrower gate NMOS and the routing. The return device is removed and the rest is kept: release_step reads 0.85 mV at tt and 1.25 mV at fast_hot, and arrival_spread 27.9 e- at tt and 155 e- at fast_hot (``arrival``, extracted preamplifier). A second attempt with an input pair of twice the area and a larger return device gave 261 e- at fast_hot and 49.6 e- at slow_cold, lost the operating point of ``preamp_cdet`` at slow_cold and moved the planted layout fault's context, and was withdrawn. The row needs the baseline slope at every arrival equal within about 0.05 mV/us, that is a net current at IN constant within about 2.5 pA.
 
 Magic's flat netlist stalling in ngspice
 ----------------------------------------
@@ -209,3 +209,8 @@ No level after power-up
 -----------------------
 
 function_powerup reads about zero at every corner. The sequencer, BYPASS and VREF behave as designed, and the first event is meant to be aborted by the bench's second RST_N pulse. The cause is the preamplifier's own bias lines, filtered inside the preamplifier with no power-up bypass: the sink gate line has 1.85 Mohm into about 25 pF, most of it the sinks' gates, and the tail gate line 1.85 Mohm into about 13 pF. In a deck of the bias block and the extracted preamplifier with reset held, the preamplifier output comes within 2 mV of its final level only 112, 167 and 197 us after the ramp at tt, slow_cold and fast_hot, while the bench's second hit comes at 38.5 us. With RST_N released at 190 us the same sequence gives 196.4 mV/fC at tt, so the rest of the channel works. Two switches driven by BYPASS across the two gate-line resistors, tried in a copy of the extracted preamplifier, settled it by 21, 30 and 14 us. That needs a BYPASS port on the preamplifier and a layout change, and at slow_cold possibly a longer power-up count in the sequencer, and is not built yet. Holding RST_N for 250 us in the bench would pass the row but hide the delay, so the bench stays as it is.
+
+Extraction refused its own stale netlist
+----------------------------------------
+
+Once ``signoff/preamp.toml`` named the merged netlist as its extraction, ``signoff extract`` on that configuration compared the old merged file with the new layout and stopped, and without the file it wrote nothing. ``make extract`` now runs the layout match through ``layout/extract.toml``, which names the layout and the schematic only, so Magic's netlist is always written afresh before it is merged.

@@ -53,7 +53,6 @@ MLCB     pmos   8     1     2   db     vcp    pb
 MO       nmos   4     2     1   OUT    first  VSS
 MOP      pmos   136   2     17  OUT    vbp    VDD
 MN       nmos   0.15  0.5   1   IN     gn     x
-MG       nmos   9     0.5   2   VSS    IN     VSS
 MP       pmos   0.15  0.5   1   IN     gp     x
 INV1P    pmos   0.6   0.13  1   rb     RESET  VDD
 INV1N    nmos   0.3   0.13  1   rb     RESET  VSS
@@ -95,7 +94,7 @@ CF       cmim   5.72  5.72  1   IN     -      OUT
 ROWS = [
     ("load", "VDD", "MP MOP MLCA MLA MLB MLCB MAA MT MPB MB3"),
     ("pair", "tail", "CF DUMA M2.a M1.a M1.b M2.b DUMB"),
-    ("cascode", "VSS", "MN MG MR.a MR.b MR.c MR.d MO RZ CC MCA MCB MCB2"),
+    ("cascode", "VSS", "MN MR.a MR.b MR.c MR.d MO RZ CC MCA MCB MCB2"),
     ("replica", "VSS", "MR.e MR.f MR.g MR.h MF MS MNCB"),
     ("sink_a", "VSS", "MSA.a MSB.a MSB.b MSA.b MSGA"),
     ("sink_b", "VSS", "MSB.c MSA.c MSA.d MSB.d MB MB1 MS2"),

@@ -55,7 +55,7 @@ Figures of the whole channel from `signoff run signoff/channel.toml` on 2026-12-
 
 enc_2us is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench weights the shaper's output noise by the difference of the freeze and hold samples, divides by the signal per charge between them, and lists every device's share grouped by block. The model rows, the logic bench, the reset test and the flow are not built yet. The rows after rearm_stretch are the project's own, in `signoff/channel.toml`. The levels of every node and the saturation margins at the three corners and six crossings are in `doc/levels.rst`, and the crossings' rows in `doc/crossings.rst`.
 
-The preamplifier is drawn (`layout/preamp.py`, 286.2 x 317.7 um, DRC clean, LVS matched, in `signoff run signoff/preamp.toml`). `make extract` runs the layout match with `signoff extract` and merges the parallel fingers of Magic's netlist (526 transistors) into multi-finger devices (38), keeping every wiring capacitor (`layout/merge_parallel.py`). Both configurations simulate that netlist, so every channel figure above includes the drawn preamplifier's wiring. Magic's flat netlist gives the same charge gain within 0.11 % at tt and fast_hot, but takes three times the CPU, and with some wiring orders it stalled in ngspice (`doc/failures.rst`).
+The preamplifier is drawn (`layout/preamp.py`, 281.6 x 317.7 um, DRC clean, LVS matched, in `signoff run signoff/preamp.toml`). `make extract` runs the layout match with `signoff extract` and merges the parallel fingers of Magic's netlist (524 transistors) into multi-finger devices (37), keeping every wiring capacitor (`layout/merge_parallel.py`). Both configurations simulate that netlist, so every channel figure above includes the drawn preamplifier's wiring. Magic's flat netlist gives the same charge gain within 0.11 % at tt and fast_hot, but takes three times the CPU, and with some wiring orders it stalled in ngspice (`doc/failures.rst`).
 
 ![Preamplifier layout](doc/preamp_layout.png)
 
