@@ -214,3 +214,8 @@ Extraction refused its own stale netlist
 ----------------------------------------
 
 Once ``signoff/preamp.toml`` named the merged netlist as its extraction, ``signoff extract`` on that configuration compared the old merged file with the new layout and stopped, and without the file it wrote nothing. ``make extract`` now runs the layout match through ``layout/extract.toml``, which names the layout and the schematic only, so Magic's netlist is always written afresh before it is merged.
+
+Operating point lost on the 2 us range at slow_cold
+---------------------------------------------------
+
+In the signoff run of 2026-12-23 on ad63a51, linearity_2us and ripple at slow_cold held no level (0.0002 mV/fC). Their DC operating point failed through gmin and source stepping, and ngspice's transient fallback left the preamplifier's filtered bias lines far from their levels, so the channel was still off during the events. Reverting any one of the merged changes (the difference amplifier's load, the bias buffers, the preamplifier's gate) let linearity_2us converge, but moved the failure to cdet at slow_cold, and more gmin or source steps or a larger iteration limit did not help. A shunt of 10 Tohm from every node to ground (``rshunt=1e13`` in ``signoff/channel.toml``) lets linearity_2us, cdet and ripple converge at slow_cold. It draws 35 fA from IN, against 0.5 pA of leakage in the leakage bench and 2 to 22 pA of gate current. With it, linearity_2us at slow_cold reads 186.6 mV/fC and 0.15 % FS.
