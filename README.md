@@ -20,24 +20,24 @@ Each block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rhig
 
 ## Results
 
-Figures of the whole channel from `signoff run signoff/channel.toml -j 8` on 2026-12-23 on the circuits of commit ad63a51 (27 min wall, 162 CPU-min, with a crossings run sharing the cores). The preamplifier is its extracted layout in every row (the merged netlist of `make extract`), and the other blocks are their schematics. Nothing comes from a model. (1) In that run linearity_2us and ripple at slow_cold lost their operating point, and the 2 us range held no level there. Since then the benches carry `rshunt=1e13` (`doc/failures.rst`), and the slow_cold figures marked (1) come from `signoff sim signoff/channel.toml linearity_2us --corner slow_cold` with it. (2) No value in that run, and not rerun. The CI run of the same circuits with rshunt is the sign-off of record. Where a bench prints one value per case (loops, modes, ripple phases, events, frequencies), the range is given. The margin is the distance from the limit at the worst corner, in the row's unit, and negative where the row fails. preamp_cdet_gain_shift comes from `signoff run signoff/preamp.toml` (SIGNOFF PASS, 2026-12-23, on the circuits of ad63a51 in a scratch worktree). The model rows, the logic bench, the reset test and the flow are not built yet and are listed in `signoff/pending`.
+Figures of the whole channel from the CI run of 2026-12-23 (`bash .ci/run` with an empty HOME on a fresh clone of commit 4ae2752, about 20 min wall, 97 CPU-min for the channel on 8 cores). The preamplifier is its extracted layout in every row (the merged netlist of `make extract`), and the other blocks are their schematics. Nothing comes from a model. Where a bench prints one value per case (loops, modes, ripple phases, events, frequencies), the range is given. The margin is the distance from the limit at the worst corner, in the row's unit, and negative where the row fails. The channel's verdict is SIGNOFF OPEN (19 of 32 rows met, every failing row in `signoff/pending`, fault caught), and preamp_cdet_gain_shift comes from `signoff run signoff/preamp.toml` in the same CI run (SIGNOFF PASS). The model rows, the logic bench, the reset test and the flow are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin at worst | Status |
 | --- | --- | --- | --- | --- | --- | --- |
 | gain_500ns (mV/fC) | 170 to 230 | 202 | 185 | 219 | 11.5 | met |
-| gain_2us (mV/fC) | 170 to 230 | 199 | 187 (1) | 211 | 16.6 | met |
-| inl_500ns (% FS) | 1 | 0.742 | 0.541 | 0.25 | 0.258 | met |
-| inl_2us (% FS) | 1 | 0.35 | 0.15 (1) | 1.59 | -0.59 | fails at fast_hot |
+| gain_2us (mV/fC) | 170 to 230 | 199 | 187 | 211 | 16.6 | met |
+| inl_500ns (% FS) | 1 | 0.74 | 0.537 | 0.249 | 0.26 | met |
+| inl_2us (% FS) | 1 | 0.346 | 0.154 | 1.58 | -0.582 | fails at fast_hot |
 | enc_2us (e- rms) | 250 | 297 | 232 | 384 | -134 | fails at tt and fast_hot |
 | enc_2us_stretch (e- rms) | 200 | 297 | 232 | 384 | -184 | stretch missed |
-| supply_ripple (e- peak) | 200 | 94 to 322 | no value (2) | 174 to 355 | -155 | fails at tt and fast_hot |
+| supply_ripple (e- peak) | 200 | 94.2 to 322 | 56.6 to 388 | 175 to 355 | -188 | fails at tt and slow_cold and fast_hot |
 | leakage_gain_shift (%), at 60 C | 3 | 0.13 to 0.17 | | | 2.83 | met |
-| cdet_gain_shift (%) | 3 | 0.423 | 0.538 | 0.373 | 2.46 | met |
-| offset_sigma (mV), 30 samples | 5 | 2.99 | | | 2.01 | met |
+| cdet_gain_shift (%) | 3 | 0.424 | 0.536 | 0.377 | 2.46 | met |
+| offset_sigma (mV), 30 samples | 5 | 3.05 | | | 1.95 | met |
 | power (mW) | 0.4 | 0.339 |  |  | 0.0608 | met |
 | function_typical (mV/fC) | 170 to 230 | 193 to 198 |  |  | 22.9 | met |
 | function (mV/fC) | 170 to 230 | 193 to 198 | 185 to 186 | 186 to 208 | 15.4 | met |
-| stability_preamp (deg) | at least 60 | 72.9 to 92.1 | 75.6 to 100 | 60.8 to 86.6 | 0.833 | met |
+| stability_preamp (deg) | at least 60 | 72.9 to 92.1 | 75.6 to 100 | 60.8 to 86.6 | 0.835 | met |
 | stability_gain (deg) | at least 60 | 84.1 | 88.3 | 79.6 | 19.6 | met |
 | stability_shaper (deg) | at least 60 | 71.7 to 94.8 | 67.3 to 101 | 66.2 to 90.5 | 6.22 | met |
 | stability_diffamp (deg) | at least 60 | 84.7 to 97.9 | 90.7 to 105 | 75.9 to 91.6 | 15.9 | met |
@@ -45,13 +45,13 @@ Figures of the whole channel from `signoff run signoff/channel.toml -j 8` on 202
 | startup_bias (us) | 20 | 3.04 to 8.4 | 7.47 to 16.5 | 0.671 to 3.57 | 3.54 | met |
 | rearm_stretch (us) | 8 | 8.46 | 8.46 | 8.46 | -0.461 | stretch missed |
 | function_powerup (mV/fC) | 170 to 230 | -0.0551 | -0.0216 | 0.223 | -170 | fails at tt and slow_cold and fast_hot |
-| rearm_residual (% FS) | 0.5 | 0.169 | -0.561 | 2.09 | -1.59 | fails at fast_hot |
-| strobe_window (mV/fC) | 170 to 230 | 198 to 202 | 185 to 188 | 208 to 209 | 15.2 | met |
+| rearm_residual (% FS) | 0.5 | 0.166 | 0.435 | 2.08 | -1.58 | fails at fast_hot |
+| strobe_window (mV/fC) | 170 to 230 | 198 to 202 | 185 to 188 | 208 to 209 | 15.3 | met |
 | vref_release (mV) | 1 | 0.408 | 0.0663 | 0.425 | 0.575 | met |
-| release_step (mV) | 2 | 0.592 to 0.847 | 0.44 to 0.82 | 0.0312 to 1.25 | 0.748 | met |
-| arrival_spread (e-) | 50 | 27.9 | 13.5 | 155 | -105 | fails at fast_hot |
-| psrr_band (e-) | 200 | 18.9 to 447 | 9.55 to 448 | 27.3 to 438 | -248 | fails at tt and slow_cold and fast_hot |
-| valid_flatness (mV) | 0.3 | 0.00263 to 0.0149 | 0.0583 to 0.132 | 0.0113 to 0.0208 | 0.168 | met |
+| release_step (mV) | 2 | 0.576 to 0.847 | 0.832 to 1.05 | 0.0235 to 1.25 | 0.747 | met |
+| arrival_spread (e-) | 50 | 27.6 | 27.6 | 155 | -105 | fails at fast_hot |
+| psrr_band (e-) | 200 | 18.9 to 447 | 9.47 to 448 | 27.3 to 438 | -248 | fails at tt and slow_cold and fast_hot |
+| valid_flatness (mV) | 0.3 | 0.00262 to 0.0149 | 0.0583 to 0.132 | 0.0113 to 0.0209 | 0.168 | met |
 | preamp_cdet_gain_shift (%) | 3 | 0.14 | 0.11 | 0.16 | 2.84 | met, `signoff/preamp.toml` |
 
 enc_2us is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench weights the shaper's output noise by the difference of the freeze and hold samples, divides by the signal per charge between them, and lists every device's share grouped by block. The rows after rearm_stretch are the project's own, in `signoff/channel.toml`. The levels of every node and the saturation margins at the three corners and six crossings are in `doc/levels.rst`, and the crossings' rows in `doc/crossings.rst`.
@@ -121,31 +121,31 @@ Dead time, from the STROBE edge to READY, counted in 50 ns cycles with two to th
 
 Every bench is a plain ngspice deck in `benches/` that includes the shared harness (`benches/harness.sp`) and the whole channel (`circuits/channel.sp`), or one block with the transistor bias block. The harness has the 1 pF detector with its leakage and shot noise, trapezoidal charge pulses of 150 ns, the supply with its optional ripple, the logic pins through 1 kohm, IREF with 100 Mohm of output resistance and the sequencer through d_cosim and Verilator. The scripts that compute a figure are in `benches/measure.py`, with tests in `tests/`. Besides the locked rows' benches, `arrival` prints the preamplifier's step at each reset release, the held level of 0.67 fC arriving 0.2, 10 and 50 us after READY with their spread, and the pedestal of a strobe with no charge. `psrr` is an AC run of the armed channel from VDD, which prints each block's transfer and the held shift in electrons at 10 kHz, 100 kHz, 1 MHz, 5 MHz and 20 MHz on both ranges. `preamp_cdet` runs the preamplifier alone with the transistor bias block, and is the row of `signoff/preamp.toml` on its extracted layout.
 
-CPU time of each bench in the run above, summed over its corners and samples (each job runs one ngspice thread, timed from its files, with eight jobs and a niced crossings run sharing the 8 cores). The sequencer is clocked digitally in the benches, which made the channel transients about four times faster (`doc/failures.rst`):
+CPU time of each bench in the CI run above, summed over its corners and samples (each job runs one ngspice thread, timed from its files). The sequencer is clocked digitally in the benches, which made the channel transients about four times faster (`doc/failures.rst`):
 
 | Bench | Runs | CPU (min) | Longest run (min) |
 | --- | --- | --- | --- |
-| ripple | 3 | 60.0 | 23.3 |
-| arrival | 3 | 22.5 | 10.4 |
-| offset | 30 | 18.0 | 0.7 |
-| rearm | 3 | 12.0 | 5.5 |
-| linearity_2us | 3 | 11.2 | 5.2 |
-| event | 3 | 9.4 | 4.3 |
-| powerup | 3 | 5.6 | 2.1 |
-| linearity_500ns | 3 | 5.4 | 2.6 |
-| leakage | 3 | 5.1 | 1.9 |
-| cdet | 3 | 4.2 | 2.1 |
-| strobe_window | 3 | 3.0 | 1.4 |
-| noise | 3 | 2.5 | 0.9 |
-| psrr | 3 | 1.0 | 0.4 |
-| stability_preamp | 3 | 0.8 | 0.4 |
-| stability_shaper | 3 | 0.6 | 0.3 |
-| stability_diffamp | 3 | 0.6 | 0.3 |
-| power | 1 | 0.4 | 0.4 |
+| ripple | 3 | 38.1 | 12.9 |
+| arrival | 3 | 11.5 | 4.1 |
+| offset | 30 | 10.3 | 0.5 |
+| linearity_2us | 3 | 6.5 | 2.3 |
+| rearm | 3 | 5.5 | 1.9 |
+| event | 3 | 4.4 | 1.6 |
+| powerup | 3 | 4.0 | 1.4 |
+| leakage | 3 | 3.7 | 1.3 |
+| linearity_500ns | 3 | 3.6 | 1.3 |
+| noise | 3 | 2.3 | 0.8 |
+| cdet | 3 | 2.3 | 0.8 |
+| strobe_window | 3 | 1.7 | 0.6 |
+| stability_preamp | 3 | 0.7 | 0.3 |
+| psrr | 3 | 0.7 | 0.3 |
+| stability_shaper | 3 | 0.5 | 0.2 |
+| stability_diffamp | 3 | 0.5 | 0.2 |
+| power | 1 | 0.3 | 0.3 |
 | stability_gain | 3 | 0.3 | 0.1 |
 | startup | 3 | 0.2 | 0.1 |
-| stability_bias | 3 | 0.1 | 0.1 |
-| total | 85 | 163.0 | |
+| stability_bias | 3 | 0.1 | 0.0 |
+| total | 85 | 96.9 | |
 
 The arrival bench runs about 98 us of simulated time, and its longest run took 11.8 min in this loaded run, over the 10 min aimed at. The planted fault (`tests/faults/gain_divider_to_output.patch`, the gain stage's divider wired to its output) reruns the event bench at tt and took 226 s. The preamplifier's configuration (DRC, LVS, preamp_cdet at three corners and the layout fault) takes about 2 min.
 
