@@ -336,4 +336,4 @@ To meet the release step, an NMOS of 9 um2 with its gate on IN was added to retu
      - Not changed yet. With the return device gone the printed figure is again the gate's DC current within the 0.5 pA of leakage.
      - ``levels``.
 
-The reviewer could not check the sf and fs process corners, slow_hot, fast_cold, or the remaining cause of the arrival spread by hand.
+Not checked by hand in this review: the sf and fs process corners, slow_hot, fast_cold, and the remaining cause of the arrival spread.
