@@ -15,6 +15,17 @@ Vrange range_src 0 0
 set num_threads=1
 op
 
+* Check that an extracted device sits on the nets named for it
+* The extraction numbers its devices afresh on every layout change, so a number
+* can come to name another device. A figure is printed only where the device's
+* drain-source and gate-source voltages are those of its own nets. PSP reports
+* both in the conducting direction, whichever way round the device was drawn.
+define nmos_fit(vds, vgs, d, g, s) abs(vds - (d - s)) + abs(vgs - (g - s))
+define pmos_fit(vds, vgs, d, g, s) abs(vds - (s - d)) + abs(vgs - (s - g))
+define low(a, b) (a + b - abs(a - b))/2
+define high(a, b) (a + b + abs(a - b))/2
+define sign(x) (x gt 0) - (x lt 0)
+
 * Levels
 let vref_v = v(xdut.vref)
 echo "vref_v = $&vref_v"
@@ -26,8 +37,10 @@ let voref_v = v(xdut.voref)
 echo "voref_v = $&voref_v"
 let vshape_v = v(xdut.xbias.vshape)
 echo "vshape_v = $&vshape_v"
-let vweak_v = v(xdut.xpre.xdriver.vweak)
+let vweak_v = v(xdut.xpre.xdriver_vweak)
 echo "vweak_v = $&vweak_v"
+let gn_v = v(xdut.xpre.gn)
+echo "gn_v = $&gn_v"
 let preamp_out_v = v(xdut.pre)
 echo "preamp_out_v = $&preamp_out_v"
 let preamp_in_v = v(in)
@@ -53,40 +66,170 @@ echo "out_v = $&out_v"
 let outref_v = v(outref)
 echo "outref_v = $&outref_v"
 
-* Tails and sinks, as headroom to the rail they sit near
-let preamp_tail_v = v(VDD) - v(xdut.xpre.xcore.tail)
+* Preamp nodes, as headroom to the rail they sit near
+let preamp_tail_v = v(vdd) - v(xdut.xpre.xcore_tail)
 echo "preamp_tail_v = $&preamp_tail_v"
-let preamp_fold_a_v = v(xdut.xpre.xcore.fa)
+let preamp_fold_a_v = v(xdut.xpre.xcore_fa)
 echo "preamp_fold_a_v = $&preamp_fold_a_v"
-let preamp_fold_b_v = v(xdut.xpre.xcore.fb)
+let preamp_fold_b_v = v(xdut.xpre.xcore_fb)
 echo "preamp_fold_b_v = $&preamp_fold_b_v"
-let preamp_first_v = v(xdut.xpre.xcore.first)
+let preamp_first_v = v(xdut.xpre.xcore_first)
 echo "preamp_first_v = $&preamp_first_v"
+
 * Preamp saturation margins, drain-source voltage over the saturation voltage
-let preamp_tail_margin_v = abs(@n.xdut.xpre.xcore.xmt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmt.nsg13_lv_pmos[vdss])
-echo "preamp_tail_margin_v = $&preamp_tail_margin_v"
-let preamp_sink_a_margin_v = abs(@n.xdut.xpre.xcore.xmsa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmsa.nsg13_lv_nmos[vdss])
-echo "preamp_sink_a_margin_v = $&preamp_sink_a_margin_v"
-let preamp_sink_b_margin_v = abs(@n.xdut.xpre.xcore.xmsb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmsb.nsg13_lv_nmos[vdss])
-echo "preamp_sink_b_margin_v = $&preamp_sink_b_margin_v"
-let preamp_cascode_a_margin_v = abs(@n.xdut.xpre.xcore.xmca.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmca.nsg13_lv_nmos[vdss])
-echo "preamp_cascode_a_margin_v = $&preamp_cascode_a_margin_v"
-let preamp_cascode_b_margin_v = abs(@n.xdut.xpre.xcore.xmcb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmcb.nsg13_lv_nmos[vdss])
-echo "preamp_cascode_b_margin_v = $&preamp_cascode_b_margin_v"
-let preamp_cascode_b2_margin_v = abs(@n.xdut.xpre.xcore.xmcb2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmcb2.nsg13_lv_nmos[vdss])
-echo "preamp_cascode_b2_margin_v = $&preamp_cascode_b2_margin_v"
-let preamp_load_a_margin_v = abs(@n.xdut.xpre.xcore.xmla.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmla.nsg13_lv_pmos[vdss])
-echo "preamp_load_a_margin_v = $&preamp_load_a_margin_v"
-let preamp_load_b_margin_v = abs(@n.xdut.xpre.xcore.xmlb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmlb.nsg13_lv_pmos[vdss])
-echo "preamp_load_b_margin_v = $&preamp_load_b_margin_v"
-let preamp_load_cascode_a_margin_v = abs(@n.xdut.xpre.xcore.xmlca.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmlca.nsg13_lv_pmos[vdss])
-echo "preamp_load_cascode_a_margin_v = $&preamp_load_cascode_a_margin_v"
-let preamp_load_cascode_b_margin_v = abs(@n.xdut.xpre.xcore.xmlcb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmlcb.nsg13_lv_pmos[vdss])
-echo "preamp_load_cascode_b_margin_v = $&preamp_load_cascode_b_margin_v"
-let preamp_drive_margin_v = abs(@n.xdut.xpre.xcore.xmo.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xcore.xmo.nsg13_lv_nmos[vdss])
-echo "preamp_drive_margin_v = $&preamp_drive_margin_v"
-let preamp_source_margin_v = abs(@n.xdut.xpre.xcore.xmop.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xcore.xmop.nsg13_lv_pmos[vdss])
-echo "preamp_source_margin_v = $&preamp_source_margin_v"
+
+* preamp tail
+let preamp_tail_fit = pmos_fit(@n.xdut.xpre.x35.nsg13_lv_pmos[vds], @n.xdut.xpre.x35.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_tail), v(xdut.xpre.xcore_vbp), v(vdd))
+let preamp_tail_margin_v = abs(@n.xdut.xpre.x35.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.x35.nsg13_lv_pmos[vdss])
+if preamp_tail_fit lt 1e-6
+  echo "preamp_tail_margin_v = $&preamp_tail_margin_v"
+else
+  echo "Error: X35 of the extraction is not the preamp tail"
+end
+
+* preamp sink A
+let preamp_sink_a_fit = nmos_fit(@n.xdut.xpre.x23.nsg13_lv_nmos[vds], @n.xdut.xpre.x23.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_fa), v(xdut.xpre.xcore_vbn), v(vss))
+let preamp_sink_a_margin_v = abs(@n.xdut.xpre.x23.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x23.nsg13_lv_nmos[vdss])
+if preamp_sink_a_fit lt 1e-6
+  echo "preamp_sink_a_margin_v = $&preamp_sink_a_margin_v"
+else
+  echo "Error: X23 of the extraction is not the preamp sink A"
+end
+
+* preamp sink B
+let preamp_sink_b_fit = nmos_fit(@n.xdut.xpre.x3.nsg13_lv_nmos[vds], @n.xdut.xpre.x3.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_fb), v(xdut.xpre.xcore_vbn), v(vss))
+let preamp_sink_b_margin_v = abs(@n.xdut.xpre.x3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x3.nsg13_lv_nmos[vdss])
+if preamp_sink_b_fit lt 1e-6
+  echo "preamp_sink_b_margin_v = $&preamp_sink_b_margin_v"
+else
+  echo "Error: X3 of the extraction is not the preamp sink B"
+end
+
+* preamp NMOS cascode A
+let preamp_cascode_a_fit = nmos_fit(@n.xdut.xpre.x53.nsg13_lv_nmos[vds], @n.xdut.xpre.x53.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_first), v(xdut.xpre.xcore_vcn), v(xdut.xpre.xcore_fa))
+let preamp_cascode_a_margin_v = abs(@n.xdut.xpre.x53.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x53.nsg13_lv_nmos[vdss])
+if preamp_cascode_a_fit lt 1e-6
+  echo "preamp_cascode_a_margin_v = $&preamp_cascode_a_margin_v"
+else
+  echo "Error: X53 of the extraction is not the preamp NMOS cascode A"
+end
+
+* preamp NMOS cascode B
+let preamp_cascode_b_fit = nmos_fit(@n.xdut.xpre.x19.nsg13_lv_nmos[vds], @n.xdut.xpre.x19.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_dbm), v(xdut.xpre.xcore_vcn), v(xdut.xpre.xcore_fb))
+let preamp_cascode_b_margin_v = abs(@n.xdut.xpre.x19.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x19.nsg13_lv_nmos[vdss])
+if preamp_cascode_b_fit lt 1e-6
+  echo "preamp_cascode_b_margin_v = $&preamp_cascode_b_margin_v"
+else
+  echo "Error: X19 of the extraction is not the preamp NMOS cascode B"
+end
+
+* preamp second NMOS cascode B
+let preamp_cascode_b2_fit = nmos_fit(@n.xdut.xpre.x63.nsg13_lv_nmos[vds], @n.xdut.xpre.x63.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_db), v(xdut.xpre.xcore_vcn2), v(xdut.xpre.xcore_dbm))
+let preamp_cascode_b2_margin_v = abs(@n.xdut.xpre.x63.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x63.nsg13_lv_nmos[vdss])
+if preamp_cascode_b2_fit lt 1e-6
+  echo "preamp_cascode_b2_margin_v = $&preamp_cascode_b2_margin_v"
+else
+  echo "Error: X63 of the extraction is not the preamp second NMOS cascode B"
+end
+
+* preamp PMOS mirror A
+let preamp_load_a_fit = pmos_fit(@n.xdut.xpre.x129.nsg13_lv_pmos[vds], @n.xdut.xpre.x129.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_pa), v(xdut.xpre.xcore_db), v(vdd))
+let preamp_load_a_margin_v = abs(@n.xdut.xpre.x129.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.x129.nsg13_lv_pmos[vdss])
+if preamp_load_a_fit lt 1e-6
+  echo "preamp_load_a_margin_v = $&preamp_load_a_margin_v"
+else
+  echo "Error: X129 of the extraction is not the preamp PMOS mirror A"
+end
+
+* preamp PMOS mirror B
+let preamp_load_b_fit = pmos_fit(@n.xdut.xpre.x239.nsg13_lv_pmos[vds], @n.xdut.xpre.x239.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_pb), v(xdut.xpre.xcore_db), v(vdd))
+let preamp_load_b_margin_v = abs(@n.xdut.xpre.x239.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.x239.nsg13_lv_pmos[vdss])
+if preamp_load_b_fit lt 1e-6
+  echo "preamp_load_b_margin_v = $&preamp_load_b_margin_v"
+else
+  echo "Error: X239 of the extraction is not the preamp PMOS mirror B"
+end
+
+* preamp PMOS cascode A
+let preamp_load_cascode_a_fit = pmos_fit(@n.xdut.xpre.x255.nsg13_lv_pmos[vds], @n.xdut.xpre.x255.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_first), v(xdut.xpre.xcore_vcp), v(xdut.xpre.xcore_pa))
+let preamp_load_cascode_a_margin_v = abs(@n.xdut.xpre.x255.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.x255.nsg13_lv_pmos[vdss])
+if preamp_load_cascode_a_fit lt 1e-6
+  echo "preamp_load_cascode_a_margin_v = $&preamp_load_cascode_a_margin_v"
+else
+  echo "Error: X255 of the extraction is not the preamp PMOS cascode A"
+end
+
+* preamp PMOS cascode B
+let preamp_load_cascode_b_fit = pmos_fit(@n.xdut.xpre.x214.nsg13_lv_pmos[vds], @n.xdut.xpre.x214.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_db), v(xdut.xpre.xcore_vcp), v(xdut.xpre.xcore_pb))
+let preamp_load_cascode_b_margin_v = abs(@n.xdut.xpre.x214.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.x214.nsg13_lv_pmos[vdss])
+if preamp_load_cascode_b_fit lt 1e-6
+  echo "preamp_load_cascode_b_margin_v = $&preamp_load_cascode_b_margin_v"
+else
+  echo "Error: X214 of the extraction is not the preamp PMOS cascode B"
+end
+
+* preamp output NMOS
+let preamp_drive_fit = nmos_fit(@n.xdut.xpre.x516.nsg13_lv_nmos[vds], @n.xdut.xpre.x516.nsg13_lv_nmos[vgs], v(xdut.pre), v(xdut.xpre.xcore_first), v(vss))
+let preamp_drive_margin_v = abs(@n.xdut.xpre.x516.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x516.nsg13_lv_nmos[vdss])
+if preamp_drive_fit lt 1e-6
+  echo "preamp_drive_margin_v = $&preamp_drive_margin_v"
+else
+  echo "Error: X516 of the extraction is not the preamp output NMOS"
+end
+
+* preamp output PMOS source
+let preamp_source_fit = pmos_fit(@n.xdut.xpre.x16.nsg13_lv_pmos[vds], @n.xdut.xpre.x16.nsg13_lv_pmos[vgs], v(xdut.pre), v(xdut.xpre.xcore_vbp), v(vdd))
+let preamp_source_margin_v = abs(@n.xdut.xpre.x16.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.x16.nsg13_lv_pmos[vdss])
+if preamp_source_fit lt 1e-6
+  echo "preamp_source_margin_v = $&preamp_source_margin_v"
+else
+  echo "Error: X16 of the extraction is not the preamp output PMOS source"
+end
+
+* VWEAK replica
+let preamp_replica_fit = nmos_fit(@n.xdut.xpre.x0.nsg13_lv_nmos[vds], @n.xdut.xpre.x0.nsg13_lv_nmos[vgs], v(xdut.iweak), v(xdut.xpre.xdriver_vweak), v(xdut.vrefb))
+let preamp_replica_margin_v = abs(@n.xdut.xpre.x0.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x0.nsg13_lv_nmos[vdss])
+if preamp_replica_fit lt 1e-6
+  echo "preamp_replica_margin_v = $&preamp_replica_margin_v"
+else
+  echo "Error: X0 of the extraction is not the VWEAK replica"
+end
+
+* VWEAK follower
+let preamp_vweak_follower_fit = nmos_fit(@n.xdut.xpre.x259.nsg13_lv_nmos[vds], @n.xdut.xpre.x259.nsg13_lv_nmos[vgs], v(vdd), v(xdut.iweak), v(xdut.xpre.xdriver_vweak))
+let preamp_vweak_follower_margin_v = abs(@n.xdut.xpre.x259.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x259.nsg13_lv_nmos[vdss])
+if preamp_vweak_follower_fit lt 1e-6
+  echo "preamp_vweak_follower_margin_v = $&preamp_vweak_follower_margin_v"
+else
+  echo "Error: X259 of the extraction is not the VWEAK follower"
+end
+
+* VWEAK follower sink
+let preamp_vweak_sink_fit = nmos_fit(@n.xdut.xpre.x511.nsg13_lv_nmos[vds], @n.xdut.xpre.x511.nsg13_lv_nmos[vgs], v(xdut.xpre.xdriver_vweak), v(xdut.ibpre), v(vss))
+let preamp_vweak_sink_margin_v = abs(@n.xdut.xpre.x511.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x511.nsg13_lv_nmos[vdss])
+if preamp_vweak_sink_fit lt 1e-6
+  echo "preamp_vweak_sink_margin_v = $&preamp_vweak_sink_margin_v"
+else
+  echo "Error: X511 of the extraction is not the VWEAK follower sink"
+end
+
+* GN follower
+let preamp_gn_follower_fit = nmos_fit(@n.xdut.xpre.x65.nsg13_lv_nmos[vds], @n.xdut.xpre.x65.nsg13_lv_nmos[vgs], v(vdd), v(xdut.iweak), v(xdut.xpre.xdriver_vlow))
+let preamp_gn_follower_margin_v = abs(@n.xdut.xpre.x65.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x65.nsg13_lv_nmos[vdss])
+if preamp_gn_follower_fit lt 1e-6
+  echo "preamp_gn_follower_margin_v = $&preamp_gn_follower_margin_v"
+else
+  echo "Error: X65 of the extraction is not the GN follower"
+end
+
+* GN follower sink
+let preamp_gn_sink_fit = nmos_fit(@n.xdut.xpre.x483.nsg13_lv_nmos[vds], @n.xdut.xpre.x483.nsg13_lv_nmos[vgs], v(xdut.xpre.xdriver_vlow), v(xdut.ibpre), v(vss))
+let preamp_gn_sink_margin_v = abs(@n.xdut.xpre.x483.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x483.nsg13_lv_nmos[vdss])
+if preamp_gn_sink_fit lt 1e-6
+  echo "preamp_gn_sink_margin_v = $&preamp_gn_sink_margin_v"
+else
+  echo "Error: X483 of the extraction is not the GN follower sink"
+end
 
 * Bias level sink and the master's mirror, margins as above
 let bias_level_sink_margin_v = abs(@n.xdut.xbias.xmb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmb.nsg13_lv_nmos[vdss])
@@ -98,13 +241,37 @@ echo "bias_master_cascode_margin_v = $&bias_master_cascode_margin_v"
 let bias_ptat_sink_margin_v = abs(@n.xdut.xbias.xmnd3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xbias.xmnd3.nsg13_lv_nmos[vdss])
 echo "bias_ptat_sink_margin_v = $&bias_ptat_sink_margin_v"
 
-* Current through the feedback gate
-* Take it as the input device's gate current less the detector leakage, because
-* the gate's own channel current is too small to read from the voltage across
-* its series resistor.
-let gate_current = 1e12*(abs(@n.xdut.xpre.xcore.xm2.nsg13_lv_pmos[ige]) - 0.5e-12)
-echo "gate_current_pa = $&gate_current"
+* Peak-detector follower and its sink
+let peak_follower_margin_v = abs(@n.xdut.xpeak.xmfol.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpeak.xmfol.nsg13_lv_nmos[vdss])
+echo "peak_follower_margin_v = $&peak_follower_margin_v"
+let peak_sink_margin_v = abs(@n.xdut.xpeak.xmsink.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpeak.xmsink.nsg13_lv_nmos[vdss])
+echo "peak_sink_margin_v = $&peak_sink_margin_v"
 
+* Current through the feedback gate, positive from OUT into IN
+* Sum the gate devices' channel currents and sign them by the voltage across
+* the gate. Across the 1.4 Mohm resistor the current leaves a few microvolts,
+* under the solver's tolerance, and the 10 Tohm shunts on the resistor's own
+* nodes take part of it on the way.
+let gate_nmos_fit = abs(@n.xdut.xpre.x145.nsg13_lv_nmos[vds] - abs(v(in) - v(xdut.xpre.xgate_x))) + abs(@n.xdut.xpre.x145.nsg13_lv_nmos[vgs] - v(xdut.xpre.gn) + low(v(in), v(xdut.xpre.xgate_x)))
+let gate_pmos_fit = abs(@n.xdut.xpre.x439.nsg13_lv_pmos[vds] - abs(v(in) - v(xdut.xpre.xgate_x))) + abs(@n.xdut.xpre.x439.nsg13_lv_pmos[vgs] + v(xdut.xpre.gp) - high(v(in), v(xdut.xpre.xgate_x)))
+let gate_current_pa = 1e12*sign(v(xdut.xpre.xgate_x) - v(in))*(@n.xdut.xpre.x145.nsg13_lv_nmos[ids] + @n.xdut.xpre.x439.nsg13_lv_pmos[ids])
+if gate_nmos_fit lt 1e-6 and gate_pmos_fit lt 1e-6
+  echo "gate_current_pa = $&gate_current_pa"
+else
+  echo "Error: X145 and X439 of the extraction are not the feedback gate"
+end
+
+* I0, the current of one replica finger
+* A replica finger must be the gate NMOS's finger, or its current is no I0.
+let replica_finger_fit = abs(@n.xdut.xpre.x0.nsg13_lv_nmos[w]/@n.xdut.xpre.x0.nsg13_lv_nmos[nf] - @n.xdut.xpre.x145.nsg13_lv_nmos[w]/@n.xdut.xpre.x145.nsg13_lv_nmos[nf]) + abs(@n.xdut.xpre.x0.nsg13_lv_nmos[l] - @n.xdut.xpre.x145.nsg13_lv_nmos[l])
+let i0_pa = 1e12*@n.xdut.xpre.x0.nsg13_lv_nmos[ids]/@n.xdut.xpre.x0.nsg13_lv_nmos[nf]
+if preamp_replica_fit lt 1e-6 and replica_finger_fit lt 1e-9
+  echo "i0_pa = $&i0_pa"
+else
+  echo "Error: X0 of the extraction is not the VWEAK replica of the gate NMOS"
+end
+
+* Tails of the later blocks
 let gain_tail_v = v(VDD) - v(xdut.xgain.xamp.tail)
 echo "gain_tail_v = $&gain_tail_v"
 let shaper_low_tail_v = v(xdut.xshaper.xlow.xota.tail)

@@ -1,4 +1,4 @@
-"""Tests of the levels tabulation: a known log, a missing level, a missing log."""
+"""Tests of the levels tabulation: a known log, a signed current, a missing level, a missing log."""
 import os
 import shutil
 import subprocess
@@ -38,6 +38,19 @@ def test_known_values_land_in_their_rows(tmp_path):
     row = lines.index("   * - VX, gain-stage reference")
     assert lines[row + 1] == "     - 0.120"
     assert lines[row + 2] == "     - 0.520"
+
+
+def test_gate_current_keeps_its_sign(tmp_path):
+    values = all_levels(0.1)
+    values["gate_current_pa"] = -4.443
+    values["i0_pa"] = 24.79
+    write_case(str(tmp_path), values)
+    text = levels_table.table([("A", levels_table.read_case(str(tmp_path)))])
+    lines = text.splitlines()
+    row = lines.index("   * - DC current through the feedback gate, OUT into IN (pA)")
+    assert lines[row + 1] == "     - -4.443"
+    row = lines.index("   * - I0, current of one replica finger (pA)")
+    assert lines[row + 1] == "     - 24.790"
 
 
 def test_missing_level_fails(tmp_path):
