@@ -16,8 +16,8 @@ set num_threads=1
 op
 
 * Check that an extracted device sits on the nets named for it
-* The extraction numbers its devices afresh on every layout change, so a number
-* can come to name another device. A figure is printed only where the device's
+* The merged extraction names each device after its gate and diffusion nets
+* (layout/merge_parallel.py). A figure is printed only where the device's
 * drain-source and gate-source voltages are those of its own nets. PSP reports
 * both in the conducting direction, whichever way round the device was drawn.
 define nmos_fit(vds, vgs, d, g, s) abs(vds - (d - s)) + abs(vgs - (g - s))
@@ -79,156 +79,156 @@ echo "preamp_first_v = $&preamp_first_v"
 * Preamp saturation margins, drain-source voltage over the saturation voltage
 
 * preamp tail
-let preamp_tail_fit = pmos_fit(@n.xdut.xpre.x35.nsg13_lv_pmos[vds], @n.xdut.xpre.x35.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_tail), v(xdut.xpre.xcore_vbp), v(vdd))
-let preamp_tail_margin_v = abs(@n.xdut.xpre.x35.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.x35.nsg13_lv_pmos[vdss])
+let preamp_tail_fit = pmos_fit(@n.xdut.xpre.xp_xcore_vbp_vdd_xcore_tail.nsg13_lv_pmos[vds], @n.xdut.xpre.xp_xcore_vbp_vdd_xcore_tail.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_tail), v(xdut.xpre.xcore_vbp), v(vdd))
+let preamp_tail_margin_v = abs(@n.xdut.xpre.xp_xcore_vbp_vdd_xcore_tail.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xp_xcore_vbp_vdd_xcore_tail.nsg13_lv_pmos[vdss])
 if preamp_tail_fit lt 1e-6
   echo "preamp_tail_margin_v = $&preamp_tail_margin_v"
 else
-  echo "Error: X35 of the extraction is not the preamp tail"
+  echo "Error: xp_xcore_vbp_vdd_xcore_tail of the extraction is not the preamp tail"
 end
 
 * preamp sink A
-let preamp_sink_a_fit = nmos_fit(@n.xdut.xpre.x23.nsg13_lv_nmos[vds], @n.xdut.xpre.x23.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_fa), v(xdut.xpre.xcore_vbn), v(vss))
-let preamp_sink_a_margin_v = abs(@n.xdut.xpre.x23.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x23.nsg13_lv_nmos[vdss])
+let preamp_sink_a_fit = nmos_fit(@n.xdut.xpre.xn_xcore_vbn_vss_xcore_fa.nsg13_lv_nmos[vds], @n.xdut.xpre.xn_xcore_vbn_vss_xcore_fa.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_fa), v(xdut.xpre.xcore_vbn), v(vss))
+let preamp_sink_a_margin_v = abs(@n.xdut.xpre.xn_xcore_vbn_vss_xcore_fa.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xn_xcore_vbn_vss_xcore_fa.nsg13_lv_nmos[vdss])
 if preamp_sink_a_fit lt 1e-6
   echo "preamp_sink_a_margin_v = $&preamp_sink_a_margin_v"
 else
-  echo "Error: X23 of the extraction is not the preamp sink A"
+  echo "Error: xn_xcore_vbn_vss_xcore_fa of the extraction is not the preamp sink A"
 end
 
 * preamp sink B
-let preamp_sink_b_fit = nmos_fit(@n.xdut.xpre.x3.nsg13_lv_nmos[vds], @n.xdut.xpre.x3.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_fb), v(xdut.xpre.xcore_vbn), v(vss))
-let preamp_sink_b_margin_v = abs(@n.xdut.xpre.x3.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x3.nsg13_lv_nmos[vdss])
+let preamp_sink_b_fit = nmos_fit(@n.xdut.xpre.xn_xcore_vbn_vss_xcore_fb.nsg13_lv_nmos[vds], @n.xdut.xpre.xn_xcore_vbn_vss_xcore_fb.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_fb), v(xdut.xpre.xcore_vbn), v(vss))
+let preamp_sink_b_margin_v = abs(@n.xdut.xpre.xn_xcore_vbn_vss_xcore_fb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xn_xcore_vbn_vss_xcore_fb.nsg13_lv_nmos[vdss])
 if preamp_sink_b_fit lt 1e-6
   echo "preamp_sink_b_margin_v = $&preamp_sink_b_margin_v"
 else
-  echo "Error: X3 of the extraction is not the preamp sink B"
+  echo "Error: xn_xcore_vbn_vss_xcore_fb of the extraction is not the preamp sink B"
 end
 
 * preamp NMOS cascode A
-let preamp_cascode_a_fit = nmos_fit(@n.xdut.xpre.x53.nsg13_lv_nmos[vds], @n.xdut.xpre.x53.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_first), v(xdut.xpre.xcore_vcn), v(xdut.xpre.xcore_fa))
-let preamp_cascode_a_margin_v = abs(@n.xdut.xpre.x53.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x53.nsg13_lv_nmos[vdss])
+let preamp_cascode_a_fit = nmos_fit(@n.xdut.xpre.xn_xcore_vcn_xcore_fa_xcore_first.nsg13_lv_nmos[vds], @n.xdut.xpre.xn_xcore_vcn_xcore_fa_xcore_first.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_first), v(xdut.xpre.xcore_vcn), v(xdut.xpre.xcore_fa))
+let preamp_cascode_a_margin_v = abs(@n.xdut.xpre.xn_xcore_vcn_xcore_fa_xcore_first.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xn_xcore_vcn_xcore_fa_xcore_first.nsg13_lv_nmos[vdss])
 if preamp_cascode_a_fit lt 1e-6
   echo "preamp_cascode_a_margin_v = $&preamp_cascode_a_margin_v"
 else
-  echo "Error: X53 of the extraction is not the preamp NMOS cascode A"
+  echo "Error: xn_xcore_vcn_xcore_fa_xcore_first of the extraction is not the preamp NMOS cascode A"
 end
 
 * preamp NMOS cascode B
-let preamp_cascode_b_fit = nmos_fit(@n.xdut.xpre.x19.nsg13_lv_nmos[vds], @n.xdut.xpre.x19.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_dbm), v(xdut.xpre.xcore_vcn), v(xdut.xpre.xcore_fb))
-let preamp_cascode_b_margin_v = abs(@n.xdut.xpre.x19.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x19.nsg13_lv_nmos[vdss])
+let preamp_cascode_b_fit = nmos_fit(@n.xdut.xpre.xn_xcore_vcn_xcore_dbm_xcore_fb.nsg13_lv_nmos[vds], @n.xdut.xpre.xn_xcore_vcn_xcore_dbm_xcore_fb.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_dbm), v(xdut.xpre.xcore_vcn), v(xdut.xpre.xcore_fb))
+let preamp_cascode_b_margin_v = abs(@n.xdut.xpre.xn_xcore_vcn_xcore_dbm_xcore_fb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xn_xcore_vcn_xcore_dbm_xcore_fb.nsg13_lv_nmos[vdss])
 if preamp_cascode_b_fit lt 1e-6
   echo "preamp_cascode_b_margin_v = $&preamp_cascode_b_margin_v"
 else
-  echo "Error: X19 of the extraction is not the preamp NMOS cascode B"
+  echo "Error: xn_xcore_vcn_xcore_dbm_xcore_fb of the extraction is not the preamp NMOS cascode B"
 end
 
 * preamp second NMOS cascode B
-let preamp_cascode_b2_fit = nmos_fit(@n.xdut.xpre.x63.nsg13_lv_nmos[vds], @n.xdut.xpre.x63.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_db), v(xdut.xpre.xcore_vcn2), v(xdut.xpre.xcore_dbm))
-let preamp_cascode_b2_margin_v = abs(@n.xdut.xpre.x63.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x63.nsg13_lv_nmos[vdss])
+let preamp_cascode_b2_fit = nmos_fit(@n.xdut.xpre.xn_xcore_vcn2_xcore_db_xcore_dbm.nsg13_lv_nmos[vds], @n.xdut.xpre.xn_xcore_vcn2_xcore_db_xcore_dbm.nsg13_lv_nmos[vgs], v(xdut.xpre.xcore_db), v(xdut.xpre.xcore_vcn2), v(xdut.xpre.xcore_dbm))
+let preamp_cascode_b2_margin_v = abs(@n.xdut.xpre.xn_xcore_vcn2_xcore_db_xcore_dbm.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xn_xcore_vcn2_xcore_db_xcore_dbm.nsg13_lv_nmos[vdss])
 if preamp_cascode_b2_fit lt 1e-6
   echo "preamp_cascode_b2_margin_v = $&preamp_cascode_b2_margin_v"
 else
-  echo "Error: X63 of the extraction is not the preamp second NMOS cascode B"
+  echo "Error: xn_xcore_vcn2_xcore_db_xcore_dbm of the extraction is not the preamp second NMOS cascode B"
 end
 
 * preamp PMOS mirror A
-let preamp_load_a_fit = pmos_fit(@n.xdut.xpre.x129.nsg13_lv_pmos[vds], @n.xdut.xpre.x129.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_pa), v(xdut.xpre.xcore_db), v(vdd))
-let preamp_load_a_margin_v = abs(@n.xdut.xpre.x129.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.x129.nsg13_lv_pmos[vdss])
+let preamp_load_a_fit = pmos_fit(@n.xdut.xpre.xp_xcore_db_vdd_xcore_pa.nsg13_lv_pmos[vds], @n.xdut.xpre.xp_xcore_db_vdd_xcore_pa.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_pa), v(xdut.xpre.xcore_db), v(vdd))
+let preamp_load_a_margin_v = abs(@n.xdut.xpre.xp_xcore_db_vdd_xcore_pa.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xp_xcore_db_vdd_xcore_pa.nsg13_lv_pmos[vdss])
 if preamp_load_a_fit lt 1e-6
   echo "preamp_load_a_margin_v = $&preamp_load_a_margin_v"
 else
-  echo "Error: X129 of the extraction is not the preamp PMOS mirror A"
+  echo "Error: xp_xcore_db_vdd_xcore_pa of the extraction is not the preamp PMOS mirror A"
 end
 
 * preamp PMOS mirror B
-let preamp_load_b_fit = pmos_fit(@n.xdut.xpre.x239.nsg13_lv_pmos[vds], @n.xdut.xpre.x239.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_pb), v(xdut.xpre.xcore_db), v(vdd))
-let preamp_load_b_margin_v = abs(@n.xdut.xpre.x239.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.x239.nsg13_lv_pmos[vdss])
+let preamp_load_b_fit = pmos_fit(@n.xdut.xpre.xp_xcore_db_vdd_xcore_pb.nsg13_lv_pmos[vds], @n.xdut.xpre.xp_xcore_db_vdd_xcore_pb.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_pb), v(xdut.xpre.xcore_db), v(vdd))
+let preamp_load_b_margin_v = abs(@n.xdut.xpre.xp_xcore_db_vdd_xcore_pb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xp_xcore_db_vdd_xcore_pb.nsg13_lv_pmos[vdss])
 if preamp_load_b_fit lt 1e-6
   echo "preamp_load_b_margin_v = $&preamp_load_b_margin_v"
 else
-  echo "Error: X239 of the extraction is not the preamp PMOS mirror B"
+  echo "Error: xp_xcore_db_vdd_xcore_pb of the extraction is not the preamp PMOS mirror B"
 end
 
 * preamp PMOS cascode A
-let preamp_load_cascode_a_fit = pmos_fit(@n.xdut.xpre.x255.nsg13_lv_pmos[vds], @n.xdut.xpre.x255.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_first), v(xdut.xpre.xcore_vcp), v(xdut.xpre.xcore_pa))
-let preamp_load_cascode_a_margin_v = abs(@n.xdut.xpre.x255.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.x255.nsg13_lv_pmos[vdss])
+let preamp_load_cascode_a_fit = pmos_fit(@n.xdut.xpre.xp_xcore_vcp_xcore_first_xcore_pa.nsg13_lv_pmos[vds], @n.xdut.xpre.xp_xcore_vcp_xcore_first_xcore_pa.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_first), v(xdut.xpre.xcore_vcp), v(xdut.xpre.xcore_pa))
+let preamp_load_cascode_a_margin_v = abs(@n.xdut.xpre.xp_xcore_vcp_xcore_first_xcore_pa.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xp_xcore_vcp_xcore_first_xcore_pa.nsg13_lv_pmos[vdss])
 if preamp_load_cascode_a_fit lt 1e-6
   echo "preamp_load_cascode_a_margin_v = $&preamp_load_cascode_a_margin_v"
 else
-  echo "Error: X255 of the extraction is not the preamp PMOS cascode A"
+  echo "Error: xp_xcore_vcp_xcore_first_xcore_pa of the extraction is not the preamp PMOS cascode A"
 end
 
 * preamp PMOS cascode B
-let preamp_load_cascode_b_fit = pmos_fit(@n.xdut.xpre.x214.nsg13_lv_pmos[vds], @n.xdut.xpre.x214.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_db), v(xdut.xpre.xcore_vcp), v(xdut.xpre.xcore_pb))
-let preamp_load_cascode_b_margin_v = abs(@n.xdut.xpre.x214.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.x214.nsg13_lv_pmos[vdss])
+let preamp_load_cascode_b_fit = pmos_fit(@n.xdut.xpre.xp_xcore_vcp_xcore_db_xcore_pb.nsg13_lv_pmos[vds], @n.xdut.xpre.xp_xcore_vcp_xcore_db_xcore_pb.nsg13_lv_pmos[vgs], v(xdut.xpre.xcore_db), v(xdut.xpre.xcore_vcp), v(xdut.xpre.xcore_pb))
+let preamp_load_cascode_b_margin_v = abs(@n.xdut.xpre.xp_xcore_vcp_xcore_db_xcore_pb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xp_xcore_vcp_xcore_db_xcore_pb.nsg13_lv_pmos[vdss])
 if preamp_load_cascode_b_fit lt 1e-6
   echo "preamp_load_cascode_b_margin_v = $&preamp_load_cascode_b_margin_v"
 else
-  echo "Error: X214 of the extraction is not the preamp PMOS cascode B"
+  echo "Error: xp_xcore_vcp_xcore_db_xcore_pb of the extraction is not the preamp PMOS cascode B"
 end
 
 * preamp output NMOS
-let preamp_drive_fit = nmos_fit(@n.xdut.xpre.x516.nsg13_lv_nmos[vds], @n.xdut.xpre.x516.nsg13_lv_nmos[vgs], v(xdut.pre), v(xdut.xpre.xcore_first), v(vss))
-let preamp_drive_margin_v = abs(@n.xdut.xpre.x516.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x516.nsg13_lv_nmos[vdss])
+let preamp_drive_fit = nmos_fit(@n.xdut.xpre.xn_xcore_first_out_vss.nsg13_lv_nmos[vds], @n.xdut.xpre.xn_xcore_first_out_vss.nsg13_lv_nmos[vgs], v(xdut.pre), v(xdut.xpre.xcore_first), v(vss))
+let preamp_drive_margin_v = abs(@n.xdut.xpre.xn_xcore_first_out_vss.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xn_xcore_first_out_vss.nsg13_lv_nmos[vdss])
 if preamp_drive_fit lt 1e-6
   echo "preamp_drive_margin_v = $&preamp_drive_margin_v"
 else
-  echo "Error: X516 of the extraction is not the preamp output NMOS"
+  echo "Error: xn_xcore_first_out_vss of the extraction is not the preamp output NMOS"
 end
 
 * preamp output PMOS source
-let preamp_source_fit = pmos_fit(@n.xdut.xpre.x16.nsg13_lv_pmos[vds], @n.xdut.xpre.x16.nsg13_lv_pmos[vgs], v(xdut.pre), v(xdut.xpre.xcore_vbp), v(vdd))
-let preamp_source_margin_v = abs(@n.xdut.xpre.x16.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.x16.nsg13_lv_pmos[vdss])
+let preamp_source_fit = pmos_fit(@n.xdut.xpre.xp_xcore_vbp_out_vdd.nsg13_lv_pmos[vds], @n.xdut.xpre.xp_xcore_vbp_out_vdd.nsg13_lv_pmos[vgs], v(xdut.pre), v(xdut.xpre.xcore_vbp), v(vdd))
+let preamp_source_margin_v = abs(@n.xdut.xpre.xp_xcore_vbp_out_vdd.nsg13_lv_pmos[vds]) - abs(@n.xdut.xpre.xp_xcore_vbp_out_vdd.nsg13_lv_pmos[vdss])
 if preamp_source_fit lt 1e-6
   echo "preamp_source_margin_v = $&preamp_source_margin_v"
 else
-  echo "Error: X16 of the extraction is not the preamp output PMOS source"
+  echo "Error: xp_xcore_vbp_out_vdd of the extraction is not the preamp output PMOS source"
 end
 
 * VWEAK replica
-let preamp_replica_fit = nmos_fit(@n.xdut.xpre.x0.nsg13_lv_nmos[vds], @n.xdut.xpre.x0.nsg13_lv_nmos[vgs], v(xdut.iweak), v(xdut.xpre.xdriver_vweak), v(xdut.vrefb))
-let preamp_replica_margin_v = abs(@n.xdut.xpre.x0.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x0.nsg13_lv_nmos[vdss])
+let preamp_replica_fit = nmos_fit(@n.xdut.xpre.xn_xdriver_vweak_iweak_vrefb.nsg13_lv_nmos[vds], @n.xdut.xpre.xn_xdriver_vweak_iweak_vrefb.nsg13_lv_nmos[vgs], v(xdut.iweak), v(xdut.xpre.xdriver_vweak), v(xdut.vrefb))
+let preamp_replica_margin_v = abs(@n.xdut.xpre.xn_xdriver_vweak_iweak_vrefb.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xn_xdriver_vweak_iweak_vrefb.nsg13_lv_nmos[vdss])
 if preamp_replica_fit lt 1e-6
   echo "preamp_replica_margin_v = $&preamp_replica_margin_v"
 else
-  echo "Error: X0 of the extraction is not the VWEAK replica"
+  echo "Error: xn_xdriver_vweak_iweak_vrefb of the extraction is not the VWEAK replica"
 end
 
 * VWEAK follower
-let preamp_vweak_follower_fit = nmos_fit(@n.xdut.xpre.x259.nsg13_lv_nmos[vds], @n.xdut.xpre.x259.nsg13_lv_nmos[vgs], v(vdd), v(xdut.iweak), v(xdut.xpre.xdriver_vweak))
-let preamp_vweak_follower_margin_v = abs(@n.xdut.xpre.x259.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x259.nsg13_lv_nmos[vdss])
+let preamp_vweak_follower_fit = nmos_fit(@n.xdut.xpre.xn_iweak_vdd_xdriver_vweak.nsg13_lv_nmos[vds], @n.xdut.xpre.xn_iweak_vdd_xdriver_vweak.nsg13_lv_nmos[vgs], v(vdd), v(xdut.iweak), v(xdut.xpre.xdriver_vweak))
+let preamp_vweak_follower_margin_v = abs(@n.xdut.xpre.xn_iweak_vdd_xdriver_vweak.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xn_iweak_vdd_xdriver_vweak.nsg13_lv_nmos[vdss])
 if preamp_vweak_follower_fit lt 1e-6
   echo "preamp_vweak_follower_margin_v = $&preamp_vweak_follower_margin_v"
 else
-  echo "Error: X259 of the extraction is not the VWEAK follower"
+  echo "Error: xn_iweak_vdd_xdriver_vweak of the extraction is not the VWEAK follower"
 end
 
 * VWEAK follower sink
-let preamp_vweak_sink_fit = nmos_fit(@n.xdut.xpre.x511.nsg13_lv_nmos[vds], @n.xdut.xpre.x511.nsg13_lv_nmos[vgs], v(xdut.xpre.xdriver_vweak), v(xdut.ibpre), v(vss))
-let preamp_vweak_sink_margin_v = abs(@n.xdut.xpre.x511.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x511.nsg13_lv_nmos[vdss])
+let preamp_vweak_sink_fit = nmos_fit(@n.xdut.xpre.xn_ibias_vss_xdriver_vweak.nsg13_lv_nmos[vds], @n.xdut.xpre.xn_ibias_vss_xdriver_vweak.nsg13_lv_nmos[vgs], v(xdut.xpre.xdriver_vweak), v(xdut.ibpre), v(vss))
+let preamp_vweak_sink_margin_v = abs(@n.xdut.xpre.xn_ibias_vss_xdriver_vweak.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xn_ibias_vss_xdriver_vweak.nsg13_lv_nmos[vdss])
 if preamp_vweak_sink_fit lt 1e-6
   echo "preamp_vweak_sink_margin_v = $&preamp_vweak_sink_margin_v"
 else
-  echo "Error: X511 of the extraction is not the VWEAK follower sink"
+  echo "Error: xn_ibias_vss_xdriver_vweak of the extraction is not the VWEAK follower sink"
 end
 
 * GN follower
-let preamp_gn_follower_fit = nmos_fit(@n.xdut.xpre.x65.nsg13_lv_nmos[vds], @n.xdut.xpre.x65.nsg13_lv_nmos[vgs], v(vdd), v(xdut.iweak), v(xdut.xpre.xdriver_vlow))
-let preamp_gn_follower_margin_v = abs(@n.xdut.xpre.x65.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x65.nsg13_lv_nmos[vdss])
+let preamp_gn_follower_fit = nmos_fit(@n.xdut.xpre.xn_iweak_vdd_xdriver_vlow.nsg13_lv_nmos[vds], @n.xdut.xpre.xn_iweak_vdd_xdriver_vlow.nsg13_lv_nmos[vgs], v(vdd), v(xdut.iweak), v(xdut.xpre.xdriver_vlow))
+let preamp_gn_follower_margin_v = abs(@n.xdut.xpre.xn_iweak_vdd_xdriver_vlow.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xn_iweak_vdd_xdriver_vlow.nsg13_lv_nmos[vdss])
 if preamp_gn_follower_fit lt 1e-6
   echo "preamp_gn_follower_margin_v = $&preamp_gn_follower_margin_v"
 else
-  echo "Error: X65 of the extraction is not the GN follower"
+  echo "Error: xn_iweak_vdd_xdriver_vlow of the extraction is not the GN follower"
 end
 
 * GN follower sink
-let preamp_gn_sink_fit = nmos_fit(@n.xdut.xpre.x483.nsg13_lv_nmos[vds], @n.xdut.xpre.x483.nsg13_lv_nmos[vgs], v(xdut.xpre.xdriver_vlow), v(xdut.ibpre), v(vss))
-let preamp_gn_sink_margin_v = abs(@n.xdut.xpre.x483.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.x483.nsg13_lv_nmos[vdss])
+let preamp_gn_sink_fit = nmos_fit(@n.xdut.xpre.xn_ibias_vss_xdriver_vlow.nsg13_lv_nmos[vds], @n.xdut.xpre.xn_ibias_vss_xdriver_vlow.nsg13_lv_nmos[vgs], v(xdut.xpre.xdriver_vlow), v(xdut.ibpre), v(vss))
+let preamp_gn_sink_margin_v = abs(@n.xdut.xpre.xn_ibias_vss_xdriver_vlow.nsg13_lv_nmos[vds]) - abs(@n.xdut.xpre.xn_ibias_vss_xdriver_vlow.nsg13_lv_nmos[vdss])
 if preamp_gn_sink_fit lt 1e-6
   echo "preamp_gn_sink_margin_v = $&preamp_gn_sink_margin_v"
 else
-  echo "Error: X483 of the extraction is not the GN follower sink"
+  echo "Error: xn_ibias_vss_xdriver_vlow of the extraction is not the GN follower sink"
 end
 
 * Bias level sink and the master's mirror, margins as above
@@ -252,23 +252,23 @@ echo "peak_sink_margin_v = $&peak_sink_margin_v"
 * the gate. Across the 1.4 Mohm resistor the current leaves a few microvolts,
 * under the solver's tolerance, and the 10 Tohm shunts on the resistor's own
 * nodes take part of it on the way.
-let gate_nmos_fit = abs(@n.xdut.xpre.x145.nsg13_lv_nmos[vds] - abs(v(in) - v(xdut.xpre.xgate_x))) + abs(@n.xdut.xpre.x145.nsg13_lv_nmos[vgs] - v(xdut.xpre.gn) + low(v(in), v(xdut.xpre.xgate_x)))
-let gate_pmos_fit = abs(@n.xdut.xpre.x439.nsg13_lv_pmos[vds] - abs(v(in) - v(xdut.xpre.xgate_x))) + abs(@n.xdut.xpre.x439.nsg13_lv_pmos[vgs] + v(xdut.xpre.gp) - high(v(in), v(xdut.xpre.xgate_x)))
-let gate_current_pa = 1e12*sign(v(xdut.xpre.xgate_x) - v(in))*(@n.xdut.xpre.x145.nsg13_lv_nmos[ids] + @n.xdut.xpre.x439.nsg13_lv_pmos[ids])
+let gate_nmos_fit = abs(@n.xdut.xpre.xn_gn_in_xgate_x.nsg13_lv_nmos[vds] - abs(v(in) - v(xdut.xpre.xgate_x))) + abs(@n.xdut.xpre.xn_gn_in_xgate_x.nsg13_lv_nmos[vgs] - v(xdut.xpre.gn) + low(v(in), v(xdut.xpre.xgate_x)))
+let gate_pmos_fit = abs(@n.xdut.xpre.xp_gp_in_xgate_x.nsg13_lv_pmos[vds] - abs(v(in) - v(xdut.xpre.xgate_x))) + abs(@n.xdut.xpre.xp_gp_in_xgate_x.nsg13_lv_pmos[vgs] + v(xdut.xpre.gp) - high(v(in), v(xdut.xpre.xgate_x)))
+let gate_current_pa = 1e12*sign(v(xdut.xpre.xgate_x) - v(in))*(@n.xdut.xpre.xn_gn_in_xgate_x.nsg13_lv_nmos[ids] + @n.xdut.xpre.xp_gp_in_xgate_x.nsg13_lv_pmos[ids])
 if gate_nmos_fit lt 1e-6 and gate_pmos_fit lt 1e-6
   echo "gate_current_pa = $&gate_current_pa"
 else
-  echo "Error: X145 and X439 of the extraction are not the feedback gate"
+  echo "Error: xn_gn_in_xgate_x and xp_gp_in_xgate_x of the extraction are not the feedback gate"
 end
 
 * I0, the current of one replica finger
 * A replica finger must be the gate NMOS's finger, or its current is no I0.
-let replica_finger_fit = abs(@n.xdut.xpre.x0.nsg13_lv_nmos[w]/@n.xdut.xpre.x0.nsg13_lv_nmos[nf] - @n.xdut.xpre.x145.nsg13_lv_nmos[w]/@n.xdut.xpre.x145.nsg13_lv_nmos[nf]) + abs(@n.xdut.xpre.x0.nsg13_lv_nmos[l] - @n.xdut.xpre.x145.nsg13_lv_nmos[l])
-let i0_pa = 1e12*@n.xdut.xpre.x0.nsg13_lv_nmos[ids]/@n.xdut.xpre.x0.nsg13_lv_nmos[nf]
+let replica_finger_fit = abs(@n.xdut.xpre.xn_xdriver_vweak_iweak_vrefb.nsg13_lv_nmos[w]/@n.xdut.xpre.xn_xdriver_vweak_iweak_vrefb.nsg13_lv_nmos[nf] - @n.xdut.xpre.xn_gn_in_xgate_x.nsg13_lv_nmos[w]/@n.xdut.xpre.xn_gn_in_xgate_x.nsg13_lv_nmos[nf]) + abs(@n.xdut.xpre.xn_xdriver_vweak_iweak_vrefb.nsg13_lv_nmos[l] - @n.xdut.xpre.xn_gn_in_xgate_x.nsg13_lv_nmos[l])
+let i0_pa = 1e12*@n.xdut.xpre.xn_xdriver_vweak_iweak_vrefb.nsg13_lv_nmos[ids]/@n.xdut.xpre.xn_xdriver_vweak_iweak_vrefb.nsg13_lv_nmos[nf]
 if preamp_replica_fit lt 1e-6 and replica_finger_fit lt 1e-9
   echo "i0_pa = $&i0_pa"
 else
-  echo "Error: X0 of the extraction is not the VWEAK replica of the gate NMOS"
+  echo "Error: xn_xdriver_vweak_iweak_vrefb of the extraction is not the VWEAK replica of the gate NMOS"
 end
 
 * Tails of the later blocks

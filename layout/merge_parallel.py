@@ -10,8 +10,12 @@ perimeters are the sums of the fingers' (the kit does not rescale a given `as`
 by ng).  The kit's mismatch scales with the total area w * l, so one draw for
 the merged device has the sigma of the fingers' average.
 
-Every other line (parasitic capacitors, resistor segments, capacitors) is
-kept as it is.  The output names the source netlist and this script.
+Magic numbers its devices afresh on every layout change, so each merged
+device is named after its type and nets instead (Xn_GATE_A_B, A and B the two
+diffusion nets in sorted order, with a count appended where two devices share
+all three), and a bench can name a device that way.  Every other line
+(parasitic capacitors, resistor segments, capacitors) is kept as it is.  The
+output names the source netlist and this script.
 
     python3 layout/merge_parallel.py build/extracted/preamp.spice OUT.spice
 """
@@ -66,6 +70,7 @@ def merge(lines):
         if len(groups[key]) == 1:
             out.append(key)  # placeholder keeps the first finger's position
     merged = []
+    names = {}
     for item in out:
         if not isinstance(item, tuple):
             merged.append(item)
@@ -74,6 +79,10 @@ def merge(lines):
         model, _, g, b, l, w = item
         name, d, s, params = fingers[0]
         n = len(fingers)
+        kind = "n" if model.endswith("nmos") else "p"
+        base = "X" + kind + "_" + "_".join([g] + sorted((d, s)))
+        names[base] = names.get(base, 0) + 1
+        name = base if names[base] == 1 else f"{base}_{names[base]}"
         sums = {}
         for key in ("ad", "as", "pd", "ps"):
             total = 0.0

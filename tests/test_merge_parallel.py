@@ -25,7 +25,8 @@ def test_fingers_known_answer(tmp_path):
     out = tmp_path / "merged.spice"
     merge_parallel.main(["merge", os.path.join(CASES, "fingers.spice"), str(out)])
     rows = devices(out)
-    assert [row[0] for row in rows] == ["X1", "X4", "X5"]
+    # merged devices are named by type and nets, X4 shares X1's nets at another length
+    assert [row[0] for row in rows] == ["Xn_G_A_B", "Xn_G_A_B_2", "X5"]
     merged = params(rows[0])
     assert rows[0][1:5] == ["A", "G", "B", "VSS"]
     assert merged["ng"] == "3"
