@@ -219,3 +219,40 @@ Operating point lost on the 2 us range at slow_cold
 ---------------------------------------------------
 
 In the signoff run of 2026-12-23 on ad63a51, linearity_2us and ripple at slow_cold held no level (0.0002 mV/fC). Their DC operating point failed through gmin and source stepping, and ngspice's transient fallback left the preamplifier's filtered bias lines far from their levels, so the channel was still off during the events. Reverting any one of the merged changes (the difference amplifier's load, the bias buffers, the preamplifier's gate) let linearity_2us converge, but moved the failure to cdet at slow_cold, and more gmin or source steps or a larger iteration limit did not help. A shunt of 10 Tohm from every node to ground (``rshunt=1e13`` in ``signoff/channel.toml``) lets linearity_2us, cdet and ripple converge at slow_cold. It draws 35 fA from IN, against 0.5 pA of leakage in the leakage bench and 2 to 22 pA of gate current. With it, linearity_2us at slow_cold reads 186.6 mV/fC and 0.15 % FS.
+
+Baseline slope after each release
+---------------------------------
+
+The waveforms of ``arrival`` and ``rearm`` at fast_hot (extracted preamplifier, plain ngspice on the decks of ``signoff sim`` on 1da14f6) show the mechanism behind arrival_spread, rearm_residual and inl_2us there. Each release leaves the preamplifier output about 1 mV above IN. The input device's gate current then charges Cf while the feedback gate carries little of it, so the output falls at 0.45 to 0.55 mV/us, and the slope eases by about 0.035 mV/us for every millivolt that the output falls, towards an equilibrium about 14 mV below IN that is still not reached 54 us after the release. The gate's small-signal time constant with Cf is therefore about 28 us there. Between freeze and hold (3.15 us on the 2 us range) the chain carries the slope to OUT with a gain of about 10, so a slope 0.1 mV/us apart moves the held level by about 3 mV, or 100 e-.
+
+In ``arrival`` the three charges come 4.7, 14.5 and 54.5 us after their releases and hold 124.4, 123.3 and 128.3 mV. In ``rearm`` the small hit comes 4.6 us after the large event's release, where the output falls at 0.53 mV/us, while its reference run has no first event and the hit comes 16 us after the power-up release, at 0.44 mV/us. The held levels differ by 3.0 mV.
+
+A third attempt changed I0 alone, with the VWEAK replica at 1200 and 133 fingers in copies of the extracted netlist, so I0 one third and three times as large:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica fingers
+     - arrival_spread (e-)
+     - rearm_residual (% FS)
+     - inl_2us (% FS)
+     - gain_2us (mV/fC)
+   * - 1200
+     - 278
+     - 0.89
+     - 1.76
+     - 216.5
+   * - 400 (as built)
+     - 155
+     - 2.08
+     - 1.58
+     - 210.6
+   * - 133
+     - 274
+     - 3.76
+     - 1.21
+     - 193.8
+
+All at fast_hot, ``arrival``, ``rearm`` and ``linearity_2us`` decks with the replica edited. The three rows pull I0 in opposite directions, and none is met at either end, so the replica stays at 400 fingers.
+
+The held level moves with the slope at the arrival, which is the net current at IN over Cf. Holding every arrival from 0.2 to 50 us after READY within 50 e- (1.6 mV at OUT) needs the slopes within about 0.05 mV/us, that is the net current at IN constant within about 2.5 pA. Either the gate must reach its equilibrium before READY, which needs a gate time constant near 1.5 us against the 63 us that the feedback needs to keep its decay out of the gain (20 times the 3.15 us from freeze to hold), or the current must be small or cancelled. The 5 um2 input device draws about 18 to 24 pA at fast_hot, and a tenth of that would take an input device of about 0.5 um2, whose 1/f noise would double an ENC that already misses its limit (enc_2us 297 e- at tt and 384 at fast_hot against 250). A return device of the other type did not track (design review findings 38 and 39). Reaching READY later, say 30 us after the release, would bring the arrivals' slopes within about 2.6 times closer, at a dead time of about 34 us per event against 8.5. With this input device and gate the three rows are out of reach, and they stay open with their best figures. A replica of the input device at the same bias, whose gate current is mirrored out of IN, would cancel the current with the input device's own spread. It is not built.
