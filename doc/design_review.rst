@@ -314,7 +314,7 @@ To meet the release step, an NMOS of 9 um2 with its gate on IN was added to retu
      - The ramp's end GN sits on vlow, set by a follower of other size than the one that makes VWEAK, so it sits 17.7 mV below VWEAK at slow_cold and 12.8 mV above at fast_hot. I0 is about 18 pA at tt, 43 pA at fast_hot and 5 to 8 pA at slow_cold rather than 25 pA, and its mismatch spread grows with the halved gate NMOS.
      - moderate
      - Not changed yet. The two followers should be identical, and the gate NMOS's width chosen from a mismatch run.
-     - Listed in ``signoff/pending`` (levels_i0). No bench prints I0 yet.
+     - ``levels`` prints I0 as ``i0_pa`` (24.8 pA at tt, 20.8 at slow_cold, 28.4 at fast_hot, extracted preamplifier, ``make levels`` on 3594aff) and GN beside VWEAK. The followers are listed in ``signoff/pending`` (levels_i0).
    * - 41
      - The return device added about 3 fF of wiring and its gate capacitance to IN, which raised enc_2us at tt from 291.6 to 296.4 e-.
      - moderate
@@ -333,7 +333,7 @@ To meet the release step, an NMOS of 9 um2 with its gate on IN was added to retu
    * - 44
      - The levels bench prints the input device's gate current less 0.5 pA, not the current that the feedback gate carries.
      - minor
-     - Not changed yet. With the return device gone the printed figure is again the gate's DC current within the 0.5 pA of leakage.
+     - The levels bench now prints the channel current of the gate's NMOS and PMOS as ``gate_current_pa`` (-4.4 pA at tt, -1.0 at slow_cold, -17.7 at fast_hot, extracted preamplifier, ``make levels`` on 3594aff).
      - ``levels``.
 
 Not checked by hand in this review: the sf and fs process corners, slow_hot, fast_cold, and the remaining cause of the arrival spread.
