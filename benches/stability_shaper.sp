@@ -6,13 +6,12 @@ VSS VSS 0 0
 Vbypass BYPASS 0 0
 Vrange RANGE 0 0
 
-* Bias, gain stage as the driver, peak detector input as the load
-.subckt shaper_front RANGE BYPASS AMP IBSHAPER VDD VSS
+* Bias, gain stage as the driver
+.subckt shaper_front RANGE BYPASS AMP IBSHAPER IBPEAK VDD VSS
 Iref VDD IREF DC 1u
 Rref VDD IREF 100Meg
 Xbias IREF BYPASS VREF VREFB VX VOREF IWEAK IBPRE IBGAIN IBSHAPER IBPEAK IBDIFF VDD VSS bias
 Vpre IBPRE VSS 0.3
-Vpeak IBPEAK VSS 0.3
 Vdiff IBDIFF VSS 0.3
 Vweak IWEAK VSS 0.3
 Xgain VREFB AMP VX IBGAIN VDD VSS gain
@@ -23,11 +22,13 @@ Xgain VREFB AMP VX IBGAIN VDD VSS gain
 * successive AC runs switch them on in turn. A deck of four copies, each with
 * its own bias block, lost its operating point at slow_cold.
 .subckt shaper_copy RANGE BYPASS VDD VSS LX LD HX HD
-Xfront RANGE BYPASS AMP IBSHAPER VDD VSS shaper_front
+Xfront RANGE BYPASS AMP IBSHAPER IBPEAK VDD VSS shaper_front
 Xcontrol IBSHAPER RANGE SHORT SHORTB VDD VSS shaper_control
 Xlow AMP LX LD SHORT SHORTB IBSHAPER VDD VSS shaper_biquad c1side=18.41u c2side=17.97u rzlength=4u
 Xhigh LX HX HD SHORT SHORTB IBSHAPER VDD VSS shaper_biquad c1side=24.68u c2side=12.31u rzlength=13.5u
-Cpeak HX VSS 2p
+
+* peak detector as the load, armed, its input low-pass on HX
+Xpeak HX HELD BASE VSS VSS VSS IBPEAK VDD VSS peakdet
 .ends shaper_copy
 
 Xcopy RANGE BYPASS VDD VSS LOW_X LOW_D HIGH_X HIGH_D shaper_copy
@@ -39,6 +40,7 @@ Ihigh VSS HIGH_D DC 0 AC 0
 .include ../circuits/bias.sp
 .include ../circuits/gain.sp
 .include ../circuits/shaper.sp
+.include ../circuits/peakdet.sp
 
 .control
 set num_threads=1

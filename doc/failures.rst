@@ -256,3 +256,8 @@ A third attempt changed I0 alone, with the VWEAK replica at 1200 and 133 fingers
 All at fast_hot, ``arrival``, ``rearm`` and ``linearity_2us`` decks with the replica edited. The three rows pull I0 in opposite directions, and none is met at either end, so the replica stays at 400 fingers.
 
 The held level moves with the slope at the arrival, which is the net current at IN over Cf. Holding every arrival from 0.2 to 50 us after READY within 50 e- (1.6 mV at OUT) needs the slopes within about 0.05 mV/us, that is the net current at IN constant within about 2.5 pA. Either the gate must reach its equilibrium before READY, which needs a gate time constant near 1.5 us against the 63 us that the feedback needs to keep its decay out of the gain (20 times the 3.15 us from freeze to hold), or the current must be small or cancelled. The 5 um2 input device draws about 18 to 24 pA at fast_hot, and a tenth of that would take an input device of about 0.5 um2, whose 1/f noise would double an ENC that already misses its limit (enc_2us 297 e- at tt and 384 at fast_hot against 250). A return device of the other type did not track (design review findings 38 and 39). A fourth attempt let READY come later: with the 2 us range's recover count at 600 cycles (30 us) in a scratch build of the sequencer, and the arrival bench's hits moved with their READY edges, arrival_spread read 193 e- at fast_hot (held 125.0, 126.5 and 131.2 mV), because the output still moves 80 us after the release, and the dead time grew to 34 us per event. With this input device and gate the three rows are out of reach, and they stay open with their best figures. A replica of the input device at the same bias, whose gate current is mirrored out of IN, would cancel the current with the input device's own spread. It is not built.
+
+Shaper loop bench loaded by a lumped capacitor
+----------------------------------------------
+
+After the follower's input low-pass was tapered, ``stability_shaper`` still loaded the second biquad with 2 pF, which read 71.7, 67.3 and 66.2 degrees for its loop at tt, slow_cold and fast_hot. The bench now loads it with the peak detector itself, armed, whose first section is 10 kohm into 4 pF, and the same loop reads 127.4, 102.5 and 119.3 degrees (``signoff sim signoff/channel.toml stability_shaper``, each corner). The worst loop at each corner is now the first biquad's, 91.9, 99.3 and 86.9 degrees, as before.
