@@ -260,4 +260,4 @@ The held level moves with the slope at the arrival, which is the net current at 
 Shaper loop bench loaded by a lumped capacitor
 ----------------------------------------------
 
-After the follower's input low-pass was tapered, ``stability_shaper`` still loaded the second biquad with 2 pF, which read 71.7, 67.3 and 66.2 degrees for its loop at tt, slow_cold and fast_hot. The bench now loads it with the peak detector itself, armed, whose first section is 10 kohm into 4 pF, and the same loop reads 127.4, 102.5 and 119.3 degrees (``signoff sim signoff/channel.toml stability_shaper``, each corner). The worst loop at each corner is now the first biquad's, 91.9, 99.3 and 86.9 degrees, as before.
+After the follower's input low-pass was tapered, ``stability_shaper`` still loaded the second biquad with 2 pF, which read 79.8 and 71.7 degrees for that loop on the two ranges at tt, 72.8 and 67.3 at slow_cold and 76.7 and 66.2 at fast_hot (CI run on 4ae2752). The bench now loads it with the peak detector itself, armed, whose first section is 10 kohm into 4 pF, and the same loop reads 127.4 and 123.5 degrees at tt, 102.5 and 99.5 at slow_cold and 119.3 and 113.1 at fast_hot (``signoff sim signoff/channel.toml stability_shaper``, each corner). The worst loop at each corner is now the first biquad's, 91.9, 99.3 and 86.9 degrees, unchanged.
