@@ -9,7 +9,11 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 1u
 Rref vdd iref 20meg
-Vbypass bypass 0 dc 0
+
+* bypass open, as when armed, through 1 kohm
+Vbypass bypass_src 0 dc 0
+Rbypass bypass_src bypass 1k
+Cbypass bypass 0 50f
 
 * bias block, unused outputs on small loads
 Xbias iref bypass vref vrefb vx voref iweak ibpre ibgain ibshaper ibpeak ibdiff vdd 0 bias
@@ -33,7 +37,7 @@ Rreset reset_src reset 1k
 Creset reset 0 50f
 
 * preamplifier with its next stage
-Xpre in out vref vrefb iweak ibpre reset vdd 0 preamp
+Xpre in out vref vrefb iweak ibpre reset bypass vdd 0 preamp
 Xgain out amp vx ibgain vdd 0 gain
 
 .control

@@ -7,7 +7,11 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref dc 1u
 Rref vdd iref 20meg
-Vbypass bypass 0 dc 0
+
+* bypass open, as when armed, through 1 kohm
+Vbypass bypass_src 0 dc 0
+Rbypass bypass_src bypass 1k
+Cbypass bypass 0 50f
 
 * bias block, unused outputs on small loads
 Xbias iref bypass vref vrefb vx voref iweak ibpre ibgain ibshaper ibpeak ibdiff vdd 0 bias
@@ -19,7 +23,7 @@ Cvoref voref 0 10f
 * preamplifier with its loop broken at the core output
 Vreset reset 0 dc 0
 Cdet in 0 0.5p
-Xcore in vref core ibpre vdd 0 preamp_core
+Xcore in vref core ibpre bypass vdd 0 preamp_core
 Vinject core out dc 0 ac 0
 Iinject 0 out dc 0 ac 0
 Xgate in out gn gp vdd 0 preamp_gate

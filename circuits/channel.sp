@@ -8,7 +8,7 @@
 
 .subckt channel IN OUT OUTREF IREF RANGE FREEZE HOLD RESET CLEAR BYPASS VDD VSS
 Xbias IREF BYPASS VREF VREFB VX VOREF IWEAK IBPRE IBGAIN IBSHAPER IBPEAK IBDIFF VDD VSS bias
-Xpre IN PRE VREF VREFB IWEAK IBPRE RESET VDD VSS preamp
+Xpre IN PRE VREF VREFB IWEAK IBPRE RESET BYPASS VDD VSS preamp
 Xgain PRE AMP VX IBGAIN VDD VSS gain
 Xshaper AMP SHAPED RANGE IBSHAPER VDD VSS shaper
 Xpeak SHAPED HELD BASE FREEZE HOLD CLEAR IBPEAK VDD VSS peakdet

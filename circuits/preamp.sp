@@ -1,7 +1,7 @@
 * Charge-sensitive preamplifier
 
 * two-stage amplifier core
-.subckt preamp_core INN INP OUT IBIAS VDD VSS
+.subckt preamp_core INN INP OUT IBIAS BYPASS VDD VSS
 * bias current in, 2 uA
 XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=16u l=8u ng=2
 
@@ -20,6 +20,17 @@ XMPB vbpd vbpd VDD VDD sg13_lv_pmos w=16u l=2u ng=2
 * XMOP, which left 2.5 % of the ripple on the line with 2 pF.
 XRP vbpd vbp VSS rhigh w=0.5u l=680u
 XCP vbp VDD cap_cmim w=72u l=72u
+
+* short both filters while the bias starts
+* Unbypassed, the two lines took 112 to 197 us after the supply ramp to
+* settle. The NMOS sees 0.8 V of gate drive on vbn at slow_cold (6 kohm), the
+* PMOS only 0.62 V on vbp, so it is four times wider (20 kohm). Off, each
+* switch has at most 1.6 mV across it and leaks under 20 fA. The release
+* charge, under 2 fC, moves the 25 pF and 13 pF lines by under 0.15 mV.
+Xinvb1 BYPASS bypass_n VDD VSS preamp_inverter
+Xinvb2 bypass_n bypass_d VDD VSS preamp_inverter
+XMBN IBIAS bypass_d vbn VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMBP vbpd bypass_n vbp VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * NMOS cascode gate, about 1 uA into a long diode
 * The 1 pF holds it against VDD coupled through its PMOS source.
@@ -125,8 +136,8 @@ XMS VWEAK IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 XCD IWEAK VSS cap_cmim w=18u l=18u
 .ends preamp_driver
 
-.subckt preamp IN OUT VREF VREFB IWEAK IBIAS RESET VDD VSS
-Xcore IN VREF OUT IBIAS VDD VSS preamp_core
+.subckt preamp IN OUT VREF VREFB IWEAK IBIAS RESET BYPASS VDD VSS
+Xcore IN VREF OUT IBIAS BYPASS VDD VSS preamp_core
 Xgate IN OUT gn gp VDD VSS preamp_gate
 Xdriver RESET IWEAK VREFB IBIAS gn gp VDD VSS preamp_driver
 * feedback capacitor, 50 fF

@@ -74,6 +74,12 @@ MR.g     nmos   7.5   0.5   50  IWEAK  vweak  VREFB
 MR.h     nmos   7.5   0.5   50  IWEAK  vweak  VREFB
 MF       nmos   1     1     1   VDD    IWEAK  vweak
 MS       nmos   2     4     1   vweak  IBIAS  VSS
+MBP      pmos   2     0.13  1   vbpd   bypass_n  vbp
+INVB2P   pmos   0.6   0.13  1   bypass_d  bypass_n  VDD
+INVB1P   pmos   0.6   0.13  1   bypass_n  BYPASS  VDD
+MBN      nmos   0.5   0.13  1   IBIAS  bypass_d  vbn
+INVB2N   nmos   0.3   0.13  1   bypass_d  bypass_n  VSS
+INVB1N   nmos   0.3   0.13  1   bypass_n  BYPASS  VSS
 RN       rhigh  0.5   34    20  IBIAS  -      vbn
 RP       rhigh  0.5   34    20  vbpd   -      vbp
 RZ       rhigh  0.5   5     4   cz     -      first
@@ -102,12 +108,17 @@ ROWS = [
     ("logic_n", "VSS", "INV1N INV2N INV3N MPD MF2"),
     ("resistor", None, "R RN RP RCN"),
     ("capacitor", None, "CG CGA CD CV CP CN"),
+    ("bypass_p", "VDD", "MBP INVB2P INVB1P"),
+    ("bypass_n", "VSS", "MBN INVB2N INVB1N"),
 ]
 
 # Spine columns from the left; a net listed twice gets two columns
 # The high-impedance node first stands between two VSS columns, and the bias
 # lines are grouped, the NMOS ones beside VSS and the PMOS ones with db beside VDD.
-SPINE = ["VSS", "IN", "VSS", "x", "OUT", "VREF", "tail", "fa", "fb", "VSS", "first", "VSS",
+# The bypass drive sits in its own rows under the capacitors, with its columns
+# at the far left, so it runs beside none of IN, x, first, gn and gp.
+SPINE = ["BYPASS", "bypass_n", "bypass_d",
+         "VSS", "IN", "VSS", "x", "OUT", "VREF", "tail", "fa", "fb", "VSS", "first", "VSS",
          "vbn", "vcn", "vcn2", "VSS", "VDD", "vbp", "vbpd", "vcp", "db", "VDD"]
 
 # Put the NMOS gate line last, next to the rows, with an empty slot (None)
@@ -132,7 +143,7 @@ BELOW_SHIELD = ["gn", "gp"]
 # Draw the feedback gate against the top of its row. At the foot of a tall
 # row its IN and x straps ran side by side up to the channel for 14 um.
 RAISED = {"MN", "MP"}
-PORTS = ["IN", "OUT", "VREF", "VREFB", "IWEAK", "IBIAS", "RESET", "VDD", "VSS"]
+PORTS = ["IN", "OUT", "VREF", "VREFB", "IWEAK", "IBIAS", "RESET", "BYPASS", "VDD", "VSS"]
 
 # Pitches in um
 DEVICE_GAP = 2.5
