@@ -210,6 +210,10 @@ No level after power-up
 
 function_powerup reads about zero at every corner. The sequencer, BYPASS and VREF behave as designed, and the first event is meant to be aborted by the bench's second RST_N pulse. The cause is the preamplifier's own bias lines, filtered inside the preamplifier with no power-up bypass: the sink gate line has 1.85 Mohm into about 25 pF, most of it the sinks' gates, and the tail gate line 1.85 Mohm into about 13 pF. In a deck of the bias block and the extracted preamplifier with reset held, the preamplifier output comes within 2 mV of its final level only 112, 167 and 197 us after the ramp at tt, slow_cold and fast_hot, while the bench's second hit comes at 38.5 us. With RST_N released at 190 us the same sequence gives 196.4 mV/fC at tt, so the rest of the channel works. Two switches driven by BYPASS across the two gate-line resistors, tried in a copy of the extracted preamplifier, settled it by 21, 30 and 14 us. That needs a BYPASS port on the preamplifier and a layout change, and at slow_cold possibly a longer power-up count in the sequencer, and is not built yet. Holding RST_N for 250 us in the bench would pass the row but hide the delay, so the bench stays as it is.
 
+The switches are now built. BYPASS reaches the preamplifier, and an NMOS of 0.5 um across the sink line's resistor and a PMOS of 2 um across the tail line's resistor short them while it is high (about 6 and 20 kohm on at slow_cold). function_powerup reads 202.4, 187.5 and 215.6 mV/fC at tt, slow_cold and fast_hot (``powerup``, extracted preamplifier on e53c76d), vref_release 0.41, 0.062 and 0.42 mV, and the switches kick the lines by under 0.13 mV at their release. The sequencer's power-up count is unchanged, because at slow_cold the lines follow IBIAS from 30 us on and the bias block's own start-up is what limits the settling there.
+
+Each line's resistor carries the gate leakage of the sources on its line (0.46 mV of drop on the sink line and 0.53 mV on the tail line at tt), and the bypass shorts it. After BYPASS falls the drop builds up again over 24 to 46 us, so the early events of ``arrival`` read 0.5 to 0.6 mV high and arrival_spread at tt rose from 27.6 to 43.6 e- (one switch at a time: 6.3 e- with the sink line's alone, 44.2 with the tail line's alone). At fast_hot it fell from 154.9 to 112.3 e-. A power-up count of 50 to 100 us would let the drop build up before the first READY.
+
 Extraction refused its own stale netlist
 ----------------------------------------
 
