@@ -25,8 +25,8 @@ Xgain VREFB AMP VX IBGAIN VDD VSS gain
 .subckt shaper_copy RANGE BYPASS VDD VSS LX LD HX HD
 Xfront RANGE BYPASS AMP IBSHAPER VDD VSS shaper_front
 Xcontrol IBSHAPER RANGE SHORT SHORTB VDD VSS shaper_control
-Xlow AMP LX LD SHORT SHORTB IBSHAPER VDD VSS shaper_biquad c1side=18.41u c2side=17.97u rzlength=4u
-Xhigh LX HX HD SHORT SHORTB IBSHAPER VDD VSS shaper_biquad c1side=24.68u c2side=12.31u rzlength=13.5u
+Xlow AMP LX LD SHORT SHORTB IBSHAPER VDD VSS shaper_biquad c1side=18.41u c2side=17.97u
+Xhigh LX HX HD SHORT SHORTB IBSHAPER VDD VSS shaper_biquad c1side=24.68u c2side=12.31u
 Cpeak HX VSS 2p
 .ends shaper_copy
 
