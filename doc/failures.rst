@@ -265,3 +265,17 @@ Shaper loop bench loaded by a lumped capacitor
 ----------------------------------------------
 
 After the follower's input low-pass was tapered, ``stability_shaper`` still loaded the second biquad with 2 pF, which read 79.8 and 71.7 degrees for that loop on the two ranges at tt, 72.8 and 67.3 at slow_cold and 76.7 and 66.2 at fast_hot (CI run on 4ae2752). The bench now loads it with the peak detector itself, armed, whose first section is 10 kohm into 4 pF, and the same loop reads 127.4 and 123.5 degrees at tt, 102.5 and 99.5 at slow_cold and 119.3 and 113.1 at fast_hot (``signoff sim signoff/channel.toml stability_shaper``, each corner). The worst loop at each corner is now the first biquad's, 91.9, 99.3 and 86.9 degrees, unchanged.
+
+Shaper passing the supply in band
+---------------------------------
+
+psrr_band rose from 317 to 447 e- at tt between 66661f2 and 4ae2752. Reverting one block's file at a time to 66661f2 (``psrr``, tt, extracted preamplifier) showed the step in the peak detector alone (319 e- with its old file): the tapered input low-pass passes 0.80 of the shaper output at 1 MHz where the three equal sections passed 0.57, and 1 MHz is inside the 0.5 us range's band. The taper was kept, because a slower ladder brings back the settling error at slow_cold that it removed. A deck with every block's VDD pin on its own source showed what reaches the follower at 1 MHz (uV for 10 mV of ripple at tt): the preamplifier 2104, the two shaper OTAs 417 and 502, the shaper's switches and inverters 187, the peak detector's own supply 169, the gain stage 102 and the bias block 92. The Miller capacitor of each shaper OTA tied the PMOS driver's gate to OUT above the dominant pole, so the driver's source-gate voltage took the ripple.
+
+Each OTA's input devices are now split into two halves, and its 0.8 pF compensation capacitor returns to the node between them on the non-inverting side, fed by a 6 uA sink under each half, so the driver's gate follows VDD through the load mirror. The range inverters run from a 400 kohm and 4 pF filter. The OTAs then pass 92 and 117 uV and the switches 75 uV, and psrr_band reads 328, 351 and 369 e- at tt, slow_cold and fast_hot against 447, 448 and 438 (``psrr``, extracted preamplifier, on 4a6384b). Nine earlier variants of the split (zero resistors, other sink currents and capacitors, a narrower driver) lost margin or moved the OTA's output level at slow_cold. The power rose from 0.339 to 0.364 mW at tt. ``stability_shaper`` with the armed peak detector as its load reads 98.0 to 104.5, 99.2 to 103.7 and 95.5 to 103.6 degrees at tt, slow_cold and fast_hot.
+
+The preamplifier's own supply path is now what sets the figure: by itself it gives about 299 e- at 1 MHz and about 292 e- at 100 kHz at tt, so the back end can't bring the row to 200.
+
+Operating point without the 10 Tohm shunt
+-----------------------------------------
+
+With the preamplifier's power-up bypass in, linearity_2us and cdet at slow_cold converge without ``rshunt`` (186.6 mV/fC and 0.157 % FS, 0.53 %), but the noise bench's operating point then fails at slow_cold ("timestep too small" in the transient fallback), so the shunt stays (every channel bench at slow_cold in a scratch worktree of e53c76d without it).
