@@ -259,7 +259,7 @@ A third attempt changed I0 alone, with the VWEAK replica at 1200 and 133 fingers
 
 All at fast_hot, ``arrival``, ``rearm`` and ``linearity_2us`` decks with the replica edited. The three rows pull I0 in opposite directions, and none is met at either end, so the replica stays at 400 fingers.
 
-The held level moves with the slope at the arrival, which is the net current at IN over Cf. Holding every arrival from 0.2 to 50 us after READY within 50 e- (1.6 mV at OUT) needs the slopes within about 0.05 mV/us, that is the net current at IN constant within about 2.5 pA. Either the gate must reach its equilibrium before READY, which needs a gate time constant near 1.5 us against the 63 us that the feedback needs to keep its decay out of the gain (20 times the 3.15 us from freeze to hold), or the current must be small or cancelled. The 5 um2 input device draws about 18 to 24 pA at fast_hot, and a tenth of that would take an input device of about 0.5 um2, whose 1/f noise would double an ENC that already misses its limit (enc_2us 297 e- at tt and 384 at fast_hot against 250). A return device of the other type did not track (design review findings 38 and 39). A fourth attempt let READY come later: with the 2 us range's recover count at 600 cycles (30 us) in a scratch build of the sequencer, and the arrival bench's hits moved with their READY edges, arrival_spread read 193 e- at fast_hot (held 125.0, 126.5 and 131.2 mV), because the output still moves 80 us after the release, and the dead time grew to 34 us per event. With this input device and gate the three rows are out of reach, and they stay open with their best figures. A replica of the input device at the same bias, whose gate current is mirrored out of IN, would cancel the current with the input device's own spread. It is not built.
+The held level moves with the slope at the arrival, which is the net current at IN over Cf. Holding every arrival from 0.2 to 50 us after READY within 50 e- (1.6 mV at OUT) needs the slopes within about 0.05 mV/us, that is the net current at IN constant within about 2.5 pA. Either the gate must reach its equilibrium before READY, which needs a gate time constant near 1.5 us against the 63 us that the feedback needs to keep its decay out of the gain (20 times the 3.15 us from freeze to hold), or the current must be small or cancelled. The 5 um2 input device draws about 18 to 24 pA at fast_hot, and a tenth of that would take an input device of about 0.5 um2, whose 1/f noise would double an ENC that already misses its limit (enc_2us 297 e- at tt and 384 at fast_hot against 250). A return device of the other type did not track (design review findings 38 and 39). A fourth attempt let READY come later: with the 2 us range's recover count at 600 cycles (30 us) in a scratch build of the sequencer, and the arrival bench's hits moved with their READY edges, arrival_spread read 193 e- at fast_hot (held 125.0, 126.5 and 131.2 mV), because the output still moves 80 us after the release, and the dead time grew to 34 us per event. With this input device and gate the three rows are out of reach, and they stay open with their best figures. A replica of the input device at the same bias, whose gate current is mirrored out of IN, would cancel the current with the input device's own spread. It is not built. Part of the drift in those runs was not the gate current: on 1da14f6 IN itself fell 1.1 mV over the 97 us of ``arrival`` at fast_hot while the preamplifier's unbypassed bias lines settled from power-up, and an IN moving at 8 to 17 uV/us moves the output by Cdet/Cf, 20 times as fast. With the power-up bypass (e53c76d) arrival_spread at fast_hot reads 112.3 e- and inl_2us 1.53 % FS.
 
 Shaper loop bench loaded by a lumped capacitor
 ----------------------------------------------
