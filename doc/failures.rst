@@ -273,7 +273,7 @@ psrr_band rose from 317 to 447 e- at tt between 66661f2 and 4ae2752. Reverting o
 
 Each OTA's input devices are now split into two halves, and its 0.8 pF compensation capacitor returns to the node between them on the non-inverting side, fed by a 6 uA sink under each half, so the driver's gate follows VDD through the load mirror. The range inverters run from a 400 kohm and 4 pF filter. The OTAs then pass 92 and 117 uV and the switches 75 uV, and psrr_band reads 328, 351 and 369 e- at tt, slow_cold and fast_hot against 447, 448 and 438 (``psrr``, extracted preamplifier, on 4a6384b). Nine earlier variants of the split (zero resistors, other sink currents and capacitors, a narrower driver) lost margin or moved the OTA's output level at slow_cold. The power rose from 0.339 to 0.364 mW at tt. ``stability_shaper`` with the armed peak detector as its load reads 98.0 to 104.5, 99.2 to 103.7 and 95.5 to 103.6 degrees at tt, slow_cold and fast_hot.
 
-The preamplifier's own supply path is now what sets the figure: by itself it gives about 299 e- at 1 MHz and about 292 e- at 100 kHz at tt, so the back end can't bring the row to 200. A split of the extracted preamplifier's own VDD connections, each on its own AC source in a copy of the ``psrr`` deck (tt, 0.5 us range, everything else on a quiet supply), gives at 1 MHz 285 e- from the two mirror sources together, 168 e- from the tail line (the tail, the output source, XMB3, XCP and their wiring), 68 e- from vcp and 44 e- from IN's wiring and the gate PMOS's well, and 300 e- in all. Each mirror source alone gives about 19,000 e-, so the 285 e- is what is left of a pair that cancels: the mirror's diode node db must follow VDD, and the current that its capacitance to fixed nodes draws at 1 MHz flows in the diode side only. A capacitor of 30 or 100 fF from db to VDD or to VSS, tried in the same copy, raised the total to between 337 and 658 e-.
+The preamplifier's own supply path is now what sets the figure: by itself it gives about 299 e- at 1 MHz and about 292 e- at 100 kHz at tt, so the back end can't bring the row to 200. A split of the extracted preamplifier's own VDD connections, each on its own AC source in a copy of the ``psrr`` deck (tt, 0.5 us range, everything else on a quiet supply), gives at 1 MHz 285 e- from the two mirror sources together, 168 e- from the tail line (the tail, the output source, XMB3, XCP and their wiring), 68 e- from vcp and 44 e- from IN's wiring and the gate PMOS's well, and 300 e- in all. Each mirror source alone gives about 19,000 e-, so the 285 e- is what is left of a pair that cancels. The first guess, the current that the diode node db's capacitance to fixed nodes draws at 1 MHz in the diode side only, did not hold: a capacitor of 30 or 100 fF from db to VDD or to VSS, tried in the same copy, raised the total to between 337 and 658 e-, so the balance is set by more than that node, and it is not analysed further.
 
 Operating point without the 10 Tohm shunt
 -----------------------------------------
