@@ -10,7 +10,7 @@ Each block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rhig
              +--v-----v-----v------v-------------------------+------+--+
              |                 sequencer (rtl/sequencer.sv)            |
              +--+-----------------+------------+------------+----------+
-          RESET |           RANGE |    FREEZE, HOLD, CLEAR  | BYPASS
+  RESET, BYPASS |           RANGE |    FREEZE, HOLD, CLEAR  | BYPASS
                 v                 v            v            |
   IN --+--> preamp --> gain --> shaper --> peakdet ==HELD==> diffamp ==> OUT
        |      ^ VREF    ^ VX                       ==BASE==>         ==> OUTREF
@@ -92,7 +92,7 @@ make event
 | VALID, READY | logic out | | held level valid, channel armed |
 | VDD, VSS | supply | 1.2 V, 0 V | one supply, ripple is on VDD |
 
-The rising edge of STROBE must come between 20 ns before and 30 ns after the start of the charge, because the edge freezes the baseline and a later edge puts part of the step into it. RST_N must stay low until 20 us after VDD first reaches 1.08 V, so that the bias has settled before the power-up count starts. After RST_N rises, the sequencer holds the preamplifier in reset and the VREF filter in bypass for 40 clock cycles, then clears and recovers before READY.
+The rising edge of STROBE must come between 20 ns before and 30 ns after the start of the charge, because the edge freezes the baseline and a later edge puts part of the step into it. RST_N must stay low until 20 us after VDD first reaches 1.08 V, so that the bias has settled before the power-up count starts. After RST_N rises, the sequencer holds the preamplifier in reset, and the VREF filter and the preamplifier's and the bias block's filtered gate lines in bypass, for 40 clock cycles, then clears and recovers before READY.
 
 ## Sequence
 
