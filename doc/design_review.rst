@@ -337,3 +337,102 @@ To meet the release step, an NMOS of 9 um2 with its gate on IN was added to retu
      - ``levels``.
 
 Not checked by hand in this review: the sf and fs process corners, slow_hot, fast_cold, and the remaining cause of the arrival spread.
+
+Review of the power-up bypass, the shaper's compensation and the preamplifier's headroom
+-----------------------------------------------------------------------------------------
+
+Three changes were read against the circuits, the extracted netlists, the logs of their runs and the kit's model files, by hand calculation and without simulation: the preamplifier's power-up bypass (e53c76d), the shaper OTA compensated through a split input pair (4a6384b), and a change to the preamplifier's diode-side headroom that was still being made in a separate worktree (its uncommitted state of 08:45 on 88372e0, not merged). Findings 53 to 60 belong to that unmerged change, and stand as its review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - After every fall of BYPASS (at power-up and after each RST_N) the gate-leakage drops on the two bypassed lines build up again, with time constants of about 50 and 26 us at tt (35 and 18 us at fast_hot, 70 and 36 us at slow_cold), while READY comes 4.5 us after BYPASS falls. The held level of 0.67 fC moves by up to 1.95 mV at fast_hot 13 us after BYPASS falls, and by 0.08 mV or less after 90 us.
+     - moderate
+     - Not changed yet. A wait of about 90 us with BYPASS low and reset held before the first READY, or a bypass tied to a power-on condition that RST_N does not repeat. The README should give the settling time after RST_N.
+     - ``arrival``, ``linearity_2us`` (events 6 to 42 us after BYPASS). No bench holds events after a mid-run RST_N.
+   * - 46
+     - arrival_spread now mixes this build-up with the release relaxation that it is meant to judge. At fast_hot it fell from 154.9 to 112.3 e- only because the early events were lifted by 1.95 and 1.36 mV; at tt it rose from 27.6 to 43.6 e-.
+     - moderate
+     - Hits 90 us or more after BYPASS falls, with the wait of finding 45. The pending row carries the figures of the last sign-off run.
+     - ``arrival`` at the three corners.
+   * - 47
+     - The wait cannot be made by raising the power-up count: BYPASS stays high through that count, and the count is cast to 8 bits, so 1800 would load 7 and open the bypass after 0.4 us.
+     - minor
+     - A state of its own with BYPASS low, a wider counter, and an assertion on the count's width in place of the silent cast.
+     - ``powerup``; the logic bench (not built, listed in ``signoff/pending``).
+   * - 48
+     - At slow_cold the lines settle by about 30 us in the recorded copy, and BYPASS falls at 32.06 us in ``powerup``, a 2 us margin at the shortest RST_N delay that the README allows. No crossing has been run.
+     - minor
+     - Not changed yet. Run ``powerup`` at slow_cold_1v32 and slow_hot, and lengthen the bypass (up to 255 cycles fits the counter) if the margin shrinks.
+     - ``powerup``, slow_cold only.
+   * - 49
+     - Each shaper OTA now draws 40 uA, so the shaper takes 82 uA against 2 x 30 uA in the plan, and the analog power at tt is 0.364 mW against 0.4. The high-Q loop on the 0.5 us range crosses at 25.6 MHz at tt against the plan's 30 MHz.
+     - minor
+     - The plan's table and current total are out of date; no circuit change is needed for the rows.
+     - ``power`` (tt), ``stability_shaper``.
+   * - 50
+     - The bank switches' PMOS bulks stay on VDD, and 3 to 4 fF a switch (estimate) still couples the raw supply into the resistor chains, the likely remainder of the 75 uV that the switches pass at 1 MHz.
+     - minor
+     - Not changed yet. XMswp's bulk on VLOGIC in its own well.
+     - ``psrr`` at the three corners.
+   * - 51
+     - At slow_cold the OTA's drain halves are short of drain voltage near the top of the swing: about 0.12 V at full scale from the 0.70 V rest, about 0.03 V at the plan's 0.93 V ceiling, against the 0.09 to 0.1 V a drain half needs (estimate). Linearity at slow_cold reads 0.62 % FS on the 0.5 us range.
+     - minor
+     - None while the rest stays near 0.70 V. The levels bench should print D1, S2 and the split sinks' margins.
+     - ``linearity_500ns`` at slow_cold; ``levels`` prints only the tails.
+   * - 52
+     - The new nodes S1 and TAIL, and D1, carry no estimated wire load; S2 has 2 fF.
+     - minor
+     - Not changed yet. Loads on S1, TAIL and D1.
+     - ``stability_shaper``.
+   * - 53
+     - In the unmerged headroom change, ``preamp_cdet`` at slow_cold reads 15.91 and 16.14 mV/fC against 17.66 and 17.68 (a 9.9 % loss, Cdet shift 0.11 to 1.43 %), while the gate's end level moved onto VWEAK (+18 mV at slow_cold). Only about 2 % of the loss is explained by hand. The channel's 185 mV/fC at slow_cold would reach the 170 mV/fC floor.
+     - serious
+     - Linearity and event at slow_cold and fast_hot on that tree, and I0 chosen again once the gate sits on VWEAK.
+     - ``preamp_cdet``; linearity at slow_cold (not run on that tree).
+   * - 54
+     - ``stability_preamp`` simulates the schematic core without wiring, while the extraction carries 139 and 143 fF on fa and fb and 72 fF on first. With the cascode current halved to 3 uA the folding-node pole falls from about 150 to 57 MHz (estimate), and reset mode at fast_hot_1v08 could sit at 47 to 59 degrees on the drawn preamplifier. At the merged 6 uA the same wiring costs about 6 degrees.
+     - serious
+     - The extracted node capacitances in ``stability_preamp``, or the loop broken in a copy of the merged netlist, at fast_hot, fast_hot_1v08 and fast_cold.
+     - ``stability_preamp`` (schematic only today).
+   * - 55
+     - The unmerged change reads release_step 1.98 mV at fast_hot (1.25 before) and 1.29 mV at tt, 1 % under the 2 mV limit, and the cause is not separated.
+     - moderate
+     - ``arrival`` at the three corners on a tree rebased on the bypass.
+     - ``arrival``.
+   * - 56
+     - The PMOS side of that change has thin margins: the mirrors 12 and 13 mV at fast_hot_1v08, cascode B 13 mV at fast_slow_passives, the tail 16 mV at slow_fast_passives, because the new vcp generator splits the headroom unevenly over the corners.
+     - moderate
+     - The vcp diode at the cascode's current density and the resistor set for an even split.
+     - ``levels`` at the corners and crossings.
+   * - 57
+     - That change is based on a commit without the bypass and the shaper change, and will conflict with them in the preamplifier's circuit and layout; its figures can't be compared with the merged channel.
+     - moderate
+     - Rebase, extract again, and rerun cdet, arrival, levels, stability, noise, psrr and linearity at the three corners.
+     - All of these.
+   * - 58
+     - In that change XRCP's body sits on VSS while vcp is referred to VDD, so vcp holds about 1.2 % of a 100 kHz ripple (0.06 % before).
+     - minor
+     - Body on VDD, drawn over a VDD-tied n-well, as for the bias lines.
+     - ``psrr``.
+   * - 59
+     - The new spine lines vcnd and vcpd are placed by name, so a VSS-referred line runs beside a VDD-referred one (6.6 fF between them).
+     - minor
+     - vcnd beside vcn and vcn2, vcpd beside vcp.
+     - ``psrr``, ``arrival``.
+   * - 60
+     - Two comment figures in that change are wrong (0.4 uA for 0.49 uA, 0.11 V for 83 mV).
+     - minor
+     - Correct them.
+     - None.
+
+Checked and found sound in this review: the bypass switches' off leakage (fA), release charge (under 2 fC, 0.13 mV of kick), junctions, settling during the bypass (about 1 us) and the placement of their drive lines (no capacitance to IN, x, first, OUT or gp in the merged extraction); the split-pair OTA's stability with the armed peak detector as load (95.5 to 104.5 degrees), slewing (5 V/us against about 0.7 V/us needed), split-node headroom at slow_cold (about 0.2 V), offset (about 2.9 mV sigma an OTA, estimate), noise and filtered inverter supply (a 25 to 40 mV dip at a RANGE change, recovering in 1.8 us). In the unmerged headroom change: every preamplifier cascode, sink and mirror saturated at the three corners and six crossings, GN within 1 mV of VWEAK, a smaller gate current (3.8, 0.76 and 15.0 pA), enc_2us 281.1 e- at tt, and reset-mode margins of at least 63.6 degrees on the schematic core.
+
+Not checked in this review: psrr, noise and stability at slow_cold, fast_hot and the crossings with the bypass in, the rebuild of the bias block's own bypassed lines after BYPASS, stability_shaper at the crossings, linearity_500ns at fast_hot, the OTA's inner loop through its compensation capacitor, the sf and fs process corners.
