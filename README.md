@@ -56,7 +56,7 @@ Figures of the whole channel from the CI run of 2026-12-23 (`bash .ci/run` with 
 
 enc_2us is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench weights the shaper's output noise by the difference of the freeze and hold samples, divides by the signal per charge between them, and lists every device's share grouped by block. The rows after rearm_stretch are the project's own, in `signoff/channel.toml`. The levels of every node and the saturation margins at the three corners and six crossings are in `doc/levels.rst`, and the crossings' rows in `doc/crossings.rst`.
 
-The preamplifier is drawn (`layout/preamp.py`, 281.6 x 317.7 um, DRC clean, LVS matched, in `signoff run signoff/preamp.toml`). `make extract` runs the layout match with `signoff extract` and merges the parallel fingers of Magic's netlist (524 transistors) into multi-finger devices (37), keeping every wiring capacitor (`layout/merge_parallel.py`). Both configurations simulate that netlist, so every channel figure above includes the drawn preamplifier's wiring. Magic's flat netlist gives the same charge gain within 0.11 % at tt and fast_hot, but takes three times the CPU, and with some wiring orders it stalled in ngspice (`doc/failures.rst`).
+The preamplifier is drawn (`layout/preamp.py`, 284.6 x 347.0 um, DRC clean, LVS matched, in `signoff run signoff/preamp.toml`). `make extract` runs the layout match with `signoff extract` and merges the parallel fingers of Magic's netlist (530 transistors) into multi-finger devices (43), each named after its type and nets, keeping every wiring capacitor (`layout/merge_parallel.py`). Both configurations simulate that netlist, so every channel figure above includes the drawn preamplifier's wiring. Magic's flat netlist gives the same charge gain within 0.11 % at tt and fast_hot, but takes three times the CPU, and with some wiring orders it stalled in ngspice (`doc/failures.rst`).
 
 ![Preamplifier layout](doc/preamp_layout.png)
 
@@ -82,7 +82,7 @@ make event
 
 | Port | Direction | Level | Use |
 | --- | --- | --- | --- |
-| IN | analog in | VREF (0.346 V at tt, `make levels`, schematic) | detector pad, 1 pF to ground, leakage up to 0.5 pA out of the pin |
+| IN | analog in | VREF (0.347 V at tt, `make levels`, extracted preamplifier) | detector pad, 1 pF to ground, leakage up to 0.5 pA out of the pin |
 | OUT, OUTREF | analog out | OUTREF + 200 mV/fC | the held level is V(OUT) - V(OUTREF), valid while VALID is high. Both pins move during an event, in opposite directions, around the buffered baseline |
 | IREF | current in | 1 uA into the pin | sets VWEAK, the leakage capacity of the feedback gate |
 | RANGE | logic in | 0: 0.5 us, 1: 2 us | static between events |
