@@ -279,3 +279,29 @@ Operating point without the 10 Tohm shunt
 -----------------------------------------
 
 With the preamplifier's power-up bypass in, linearity_2us and cdet at slow_cold converge without ``rshunt`` (186.6 mV/fC and 0.157 % FS, 0.53 %), but the noise bench's operating point then fails at slow_cold ("timestep too small" in the transient fallback), so the shunt stays (every channel bench at slow_cold in a scratch worktree of e53c76d without it).
+
+Preamplifier loop bench on the schematic core
+---------------------------------------------
+
+``stability_preamp`` breaks the loop between the core's output and the feedback network, so it instantiates the preamplifier's schematic subcircuits with estimated wire loads, and signoff can't put the extraction in their place. A scratch copy of the merged extraction with the output devices' drains and the Miller capacitor moved to a node of their own, driven through the bench's injection sources, gives the margins of the drawn preamplifier (measuring mode at 0.5 and 1.5 pF, then reset mode at 0.5 and 1.5 pF, degrees):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Extracted preamplifier
+     - Schematic core (the bench)
+   * - tt
+     - 85.4, 97.0, 82.5, 79.0
+     - 86.2, 92.1, 81.1, 72.9
+   * - slow_cold
+     - 88.6, 104.7, 83.7, 94.3
+     - 75.6, 100.1, 78.1, 86.9
+   * - fast_hot
+     - 77.9, 92.2, 70.7, 65.9
+     - 77.8, 86.6, 68.1, 60.8
+   * - fast_hot_1v08
+     - 77.3, 89.5, 68.0, 60.6
+     - 77.5, 83.7, 66.1, 56.2
+
+(plain ngspice on the decks of ``signoff sim`` on d955477.) The drawn preamplifier has more margin than the schematic with its estimated loads in every reset-mode case, and meets 60 degrees at fast_hot_1v08, where the bench on the schematic misses. The bench itself still runs on the schematic core, because a loop break inside the extraction would need a separate pin for the core's output in the layout.
