@@ -2,7 +2,7 @@
 
 One pixel channel of an energy-resolving X-ray spectroscopy sensor in IHP SG13G2 at 1.2 V. A charge of 0.133 to 1.33 fC on the detector pad becomes a held level of 200 mV/fC between OUT and OUTREF, valid while VALID is high, and the channel re-arms itself. The charge-sensitive preamplifier is a two-stage amplifier, a folded cascode with a PMOS input pair followed by an NMOS common-source stage. Its feedback transmission gate across the 50 fF Cf sits in weak inversion between events, with its NMOS gate at VWEAK from a replica fed by IREF, is driven fully on to reset, and is released by a slow ramp. A level-shifting gain stage, a fourth-order Bessel-Butterworth shaper (0.5 or 2 us), a source-follower peak detector and a difference amplifier follow. The difference amplifier is two matched op-amps with a shared gain resistor, and amplifies the level held at the peak against the baseline frozen at the strobe by 2.35. A beta-multiplier bias block makes every current and level, and a SystemVerilog sequencer runs the event.
 
-Each block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rhigh and cap_cmim. The preamplifier with its gate, drivers, VWEAK replica and Cf is drawn by `layout/preamp.py` with the kit's PCells, and every channel bench simulates its extracted netlist. The other blocks are simulated from their schematics.
+Each block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rhigh and cap_cmim. The preamplifier with its gate, drivers, VWEAK replica and Cf is drawn by `layout/preamp.py` with the kit's PCells, and every channel bench but the preamplifier's loop bench simulates its extracted netlist. The other blocks are simulated from their schematics.
 
 ```
              STROBE  CLK  RST_N  RANGE                    VALID  READY
