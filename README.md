@@ -92,7 +92,7 @@ make event
 | VALID, READY | logic out | | held level valid, channel armed |
 | VDD, VSS | supply | 1.2 V, 0 V | one supply, ripple is on VDD |
 
-The rising edge of STROBE must come between 20 ns before and 30 ns after the start of the charge, because the edge freezes the baseline and a later edge puts part of the step into it. RST_N must stay low until 20 us after VDD first reaches 1.08 V, so that the bias has settled before the power-up count starts. After RST_N rises, the sequencer holds the preamplifier in reset, and the VREF filter and the preamplifier's and the bias block's filtered gate lines in bypass, for 40 clock cycles, then clears and recovers before READY.
+The rising edge of STROBE must come between 20 ns before and 30 ns after the start of the charge, because the edge freezes the baseline and a later edge puts part of the step into it. RST_N must stay low until 20 us after VDD first reaches 1.08 V, so that the bias has settled before the power-up count starts. After RST_N rises, the sequencer holds the preamplifier in reset, and the VREF filter and the preamplifier's and the bias block's filtered gate lines in bypass, for 40 clock cycles, then clears and recovers before READY. The bypassed lines' leakage drops then build up again for 18 to 70 us, so an event soon after READY reads high: 0.59 mV 13 us after BYPASS falls and 0.08 mV after 90 us at tt, 1.95 mV and 0.00 mV at fast_hot (the change in held level that the switches cause, from the arrival bench on e53c76d against 1da14f6, extracted preamplifier, design review finding 45). Wait about 90 us after RST_N rises before you take levels that must agree within 0.1 mV.
 
 ## Sequence
 
