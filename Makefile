@@ -41,7 +41,7 @@ event: cosim
 CORNERS   := tt slow_cold fast_hot
 CROSSINGS := slow_cold_1v32 fast_hot_1v08 slow_hot fast_cold slow_fast_passives fast_slow_passives
 CROSSING_BENCHES := levels stability_preamp preamp_cdet stability_gain stability_shaper \
-	stability_diffamp stability_bias startup strobe_window
+	stability_diffamp stability_bias startup strobe_window linearity_500ns linearity_2us
 
 # Levels at the three corners and the crossings, tabulated in doc/levels.rst
 levels: cosim

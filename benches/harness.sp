@@ -38,12 +38,28 @@ Cstrobe STROBE 0 50f
 * Sequencer through d_cosim
 Ain [RST_N STROBE RANGE] [d_rst_n d_strobe d_range] pin_in
 Aseq [d_clk d_rst_n d_strobe d_range] [d_freeze d_hold d_reset d_clear d_bypass d_valid d_ready] sequencer
-Aout [d_freeze d_hold d_reset d_clear d_bypass d_valid d_ready] [FREEZE HOLD RESET CLEAR BYPASS VALID READY] pin_out
+Aout [d_freeze d_hold d_reset d_clear d_bypass d_valid d_ready] [FREEZE HOLD reset_seq clear_seq bypass_seq VALID READY] pin_out
 .model pin_in adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model pin_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 .model sequencer d_cosim simulation="$ROOT/build/sequencer_cosim.so"
 Rvalid VALID 0 1Meg
 Rready READY 0 1Meg
+
+* Reset outputs held high at the operating point
+* While RST_N is low the sequencer drives RESET, CLEAR and BYPASS high, but
+* d_cosim keeps every output low for the first two clock edges, so the
+* operating point saw an armed preamplifier whose input is held only by the
+* gate in weak inversion. Hold the three high for the first 150 ns, as the
+* sequencer does from its second clock edge. A deck that needs the armed
+* operating point solves once with the hold, turns it off with
+* alter @vop_hold[pwl] = [ 0 0 1 0 ], and solves again.
+* Every channel operating point needs gmin stepping for the bias block's
+* start-up, and steps of the default factor of 10 failed at some corners.
+.option gminfactor=1.5
+Vop_hold op_hold 0 PWL(0 {supply_start*vdd} 150n {supply_start*vdd} 151n 0)
+Breset RESET 0 V=max(v(reset_seq), v(op_hold))
+Bclear CLEAR 0 V=max(v(clear_seq), v(op_hold))
+Bbypass BYPASS 0 V=max(v(bypass_seq), v(op_hold))
 
 * Channel
 Xdut IN OUT OUTREF IREF RANGE FREEZE HOLD RESET CLEAR BYPASS VDD VSS channel

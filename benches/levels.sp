@@ -13,7 +13,18 @@ Vrange range_src 0 0
 
 .control
 set num_threads=1
+
+* Armed operating point, reached from the held reset
+* A failed solve falls back to a short transient, which leaves the filtered
+* lines unsettled, so a run whose input is not at VREF is failed here.
 op
+alter @vop_hold[pwl] = [ 0 0 1 0 ]
+op
+let armed_error = abs(v(in) - v(xdut.vref))
+let vref_level = v(xdut.vref)
+if armed_error > 5m | vref_level < 0.25
+  echo "Error: no armed operating point, VREF $&vref_level V, IN $&armed_error V away"
+end
 
 * Check that an extracted device sits on the nets named for it
 * The merged extraction names each device after its gate and diffusion nets

@@ -28,9 +28,22 @@ Inoise 0 IN DC 0 AC 1
 set num_threads=1
 set filetype=ascii
 
+* Armed operating point, reached from the held reset
+* A failed solve falls back to a short transient, which leaves the filtered
+* lines unsettled, so a run whose input is not at VREF is failed here.
+op
+alter @vop_hold[pwl] = [ 0 0 1 0 ]
+op
+let armed_error = abs(v(in) - v(xdut.vref))
+let vref_level = v(xdut.vref)
+if armed_error > 5m | vref_level < 0.25
+  echo "Error: no armed operating point, VREF $&vref_level V, IN $&armed_error V away"
+end
+
 * Noise at the shaper output while armed
 noise v(xdut.SHAPED) Inoise dec 20 1 100meg 1
-setplot noise1
+* The spectral densities are the plot before the integrated noise
+setplot previous
 write noise.raw
 
 * Signal between freeze and hold

@@ -11,6 +11,11 @@ VSS VSS 0 0
 Cdet IN 0 {cdet}
 Ileak IN 0 DC {ileak}
 
+* Gentle gmin steps
+* The armed operating point needs gmin stepping for the bias block's start-up,
+* and steps of the default factor of 10 failed on the 0.5 us range at slow_cold.
+.option gminfactor=1.5
+
 * Reference current with finite output resistance
 Iref VDD IREF DC 1u
 Rref VDD IREF 100Meg
@@ -41,7 +46,7 @@ Coutref OUTREF 0 2p
 .control
 set num_threads=1
 * Gain of the difference amplifier, 1 + 2 R2/RG in circuits/diffamp.sp
-let diff_ratio = 2.35
+let diff_ratio = 2.26
 op
 
 * 2 us range, then 0.5 us
@@ -49,6 +54,14 @@ let range_level = v(range_src)
 set levels = ( "$&range_level" 0 )
 foreach level $levels
   alter Vrange dc = $level
+
+  * Fail the run on an operating point whose input is not at VREF
+  op
+  let armed_error = abs(v(in) - v(xdut.vref))
+  let vref_level = v(xdut.vref)
+  if armed_error > 5m | vref_level < 0.25
+    echo "Error: no armed operating point, VREF $&vref_level V, IN $&armed_error V away"
+  end
   ac dec 50 1k 100meg
   echo "range at $level V"
 

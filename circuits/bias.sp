@@ -179,17 +179,17 @@ XBUFREF vlevel VREFB VREFB ibref VDD VSS bias_opamp drive=4
 * VREF filter
 XFILTER VREFB VREF BYPASS VDD VSS bias_filter
 
-* follower replica, a quarter of the peak detector follower at a quarter of its sink
+* follower replica, a tenth of the peak detector follower at a tenth of its sink
 XMO9 o9 vpmf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 XMOC9 vshape vcpmf o9 VDD sg13_lv_pmos w=4u l=1u ng=1
-XMRF vshape vshape vfollow vfollow sg13_lv_nmos w=0.5u l=4u ng=1
-* 70% of the old source resistor, the rest of the drop comes from the PTAT share
-XRS vfollow VSS VSS rhigh w=0.5u l=47.5u
+XMRF vshape vshape vfollow vfollow sg13_lv_nmos w=1u l=1u ng=1 $ weak inversion, so the shaper rests near 0.5 V
+XRS vfollow VSS VSS rhigh w=0.5u l=40u $ about 110 kohm, the follower source near 0.2 V
 
 * PTAT share of the replica source drop, two core branches into the source resistor
 * The follower's own gate-source voltage falls with temperature and process
-* faster than VSHAPE does, so the replica source rises about 0.4 mV/K to keep
-* the follower at 0.15 V or more when hot and the shaper top under 0.93 V when cold.
+* faster than VSHAPE does, so the replica source rises about 0.3 mV/K. This
+* keeps the follower's sink saturated when hot, and the held level's top inside
+* the difference amplifier's input range at 1.08 V when cold.
 XLINET vpp vppf bypass_d bypass_n VSS VDD bias_line_filter
 * 5 pF
 XCLINET vppf VDD cap_cmim w=57u l=57u

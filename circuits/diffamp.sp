@@ -28,15 +28,15 @@ XMpcopy PBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 $ 2 uA into the PMOS dio
 XMpdiode PBIAS PBIAS VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ PMOS reference
 
 * resistors
-* OUT - OUTREF = (1 + 2 R2/RG) (INP - INN) = 2.35 (INP - INN). The common
+* OUT - OUTREF = (1 + 2 R2/RG) (INP - INN) = 2.26 (INP - INN). The common
 * mode passes at unity whatever the resistors, so their mismatch sets only
 * the gain and not the offset.
 * Each resistor is one long rhigh, because a chain of 94 short units left
 * nodes of a few femtofarads between them, on which transients stopped with
 * 'timestep too small' in some mismatch samples. The values are low because
 * the input pair's gate load on NEG and REFFB adds a pole to each loop.
-XR2p OUT NEG VSS rhigh w=1u l=15.0u $ 21.4 kohm, 9 kohm at NEG against the gate load of the pair
-XRG NEG REFFB VSS rhigh w=1u l=22.25u $ 31.7 kohm, gain 2.35
+XR2p OUT NEG VSS rhigh w=1u l=15.0u $ 22.3 kohm at typical, 9 kohm at NEG against the gate load of the pair
+XRG NEG REFFB VSS rhigh w=1u l=23.95u $ 35.6 kohm, gain 2.26
 XR2n REFFB OUTREF VSS rhigh w=1u l=15.0u $ matched to XR2p
 
 * amplifiers

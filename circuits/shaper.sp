@@ -48,8 +48,8 @@ XRfirst A M VSS rhigh w=0.5u l=41.6u $ 135 kohm, minimum width for the least par
 XRextra1 M N1 VSS rhigh w=0.5u l=47.7u $ 155 kohm, short by 4x the switch and parasitic loss of the first segment
 XRextra2 N1 N2 VSS rhigh w=0.5u l=47.7u
 XRextra3 N2 B VSS rhigh w=0.5u l=47.7u
-XMswn M SHORT B VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ the PMOS carries most of the conduction at a 0.6 to 0.9 V level
-XMswp M SHORTB B VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ about 1 kohm on, under 1% of the unit
+XMswn M SHORT B VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ conducts at the rest level near 0.5 V, the PMOS towards the top of the swing
+XMswp M SHORTB B VDD sg13_lv_pmos w=4u l=0.13u ng=2 $ 1 to 2 kohm on at typical, up to 32 kohm near 0.55 V at slow_cold, where the held level has settled well before the sample
 .ends shaper_bank
 
 * unity-gain Sallen-Key biquad
