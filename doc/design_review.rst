@@ -436,3 +436,21 @@ Three changes were read against the circuits, the extracted netlists, the logs o
 Checked and found sound in this review: the bypass switches' off leakage (fA), release charge (under 2 fC, 0.13 mV of kick), junctions, settling during the bypass (about 1 us) and the placement of their drive lines (no capacitance to IN, x, first, OUT or gp in the merged extraction); the split-pair OTA's stability with the armed peak detector as load (95.5 to 104.5 degrees), slewing (5 V/us against about 0.7 V/us needed), split-node headroom at slow_cold (about 0.2 V), offset (about 2.9 mV sigma an OTA, estimate), noise and filtered inverter supply (a 25 to 40 mV dip at a RANGE change, recovering in 1.8 us). In the unmerged headroom change: every preamplifier cascode, sink and mirror saturated at the three corners and six crossings, GN within 1 mV of VWEAK, a smaller gate current (3.8, 0.76 and 15.0 pA), enc_2us 281.1 e- at tt, and reset-mode margins of at least 63.6 degrees on the schematic core.
 
 Not checked in this review: psrr, noise and stability at slow_cold, fast_hot and the crossings with the bypass in, the rebuild of the bias block's own bypassed lines after BYPASS, stability_shaper at the crossings, linearity_500ns at fast_hot, the OTA's inner loop through its compensation capacitor, the sf and fs process corners.
+
+Found at the crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 61
+     - At slow_fast_passives 1.33 fC lifts the shaper past its OTAs' range, 1.58 % FS INL.
+     - serious
+     - Weak-inversion follower and replica, held levels 30 mV lower, difference ratio 2.26.
+     - Both linearity benches in ``make crossings``.
