@@ -20,39 +20,39 @@ Each block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rhig
 
 ## Results
 
-Figures of the whole channel from the CI run of 2026-12-23 (`bash .ci/run` with an empty HOME on a fresh clone of commit 29449cb, about 15 min wall, 94 CPU-min for the channel on 8 cores). The preamplifier is its extracted layout in every row (the merged netlist of `make extract`) except stability_preamp, whose bench breaks the loop inside the preamplifier and so simulates its schematic core with estimated wire loads; the same loop broken in a copy of the extraction gives more margin at every corner (`doc/failures.rst`). The other blocks are their schematics. Nothing comes from a model. Where a bench prints one value per case (loops, modes, ripple phases, events, frequencies), the range is given. The margin is the distance from the limit at the worst corner, in the row's unit, and negative where the row fails. The channel's verdict is SIGNOFF OPEN (20 of 32 rows met, every failing row in `signoff/pending`, fault caught), and preamp_cdet_gain_shift comes from `signoff run signoff/preamp.toml` in the same CI run (SIGNOFF PASS). stability_gain at slow_cold reached its operating point only through ngspice's transient fallback in that run, with the same margin as before. The model rows, the logic bench, the reset test and the flow are not built yet and are listed in `signoff/pending`.
+Figures of the whole channel from the CI run of 2026-12-24 (`bash .ci/run` with an empty HOME on a fresh clone of commit 158991d, about 12 min wall, 71 CPU-min for the channel on 8 cores). The preamplifier is its extracted layout in every row (the merged netlist of `make extract`) except stability_preamp, whose bench breaks the loop inside the preamplifier and so simulates its schematic core with estimated wire loads; the same loop broken in a copy of the extraction gives more margin at every corner (`doc/failures.rst`). The other blocks are their schematics. Nothing comes from a model. Where a bench prints one value per case (loops, modes, ripple phases, events, frequencies), the range is given. The margin is the distance from the limit at the worst corner, in the row's unit, and negative where the row fails. The channel's verdict is SIGNOFF OPEN (20 of 32 rows met, every failing row in `signoff/pending`, fault caught), and preamp_cdet_gain_shift comes from `signoff run signoff/preamp.toml` in the same CI run (SIGNOFF PASS). No operating point in that run needed ngspice's transient fallback. The model rows, the logic bench, the reset test and the flow are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin at worst | Status |
 | --- | --- | --- | --- | --- | --- | --- |
-| gain_500ns (mV/fC) | 170 to 230 | 202 | 184 | 218 | 11.5 | met |
-| gain_2us (mV/fC) | 170 to 230 | 198 | 186 | 211 | 15.8 | met |
-| inl_500ns (% FS) | 1 | 0.728 | 0.622 | 0.241 | 0.272 | met |
-| inl_2us (% FS) | 1 | 0.357 | 0.153 | 1.53 | -0.533 | fails at fast_hot |
-| enc_2us (e- rms) | 250 | 294 | 232 | 378 | -128 | fails at tt and fast_hot |
-| enc_2us_stretch (e- rms) | 200 | 294 | 232 | 378 | -178 | stretch missed |
-| supply_ripple (e- peak) | 200 | 98.6 to 310 | 49.2 to 375 | 177 to 351 | -175 | fails at tt and slow_cold and fast_hot |
-| leakage_gain_shift (%), at 60 C | 3 | 0.14 to 0.17 | | | 2.83 | met |
-| cdet_gain_shift (%) | 3 | 0.42 | 0.567 | 0.408 | 2.43 | met |
-| offset_sigma (mV), 30 samples | 5 | 3.13 | | | 1.87 | met |
-| power (mW) | 0.4 | 0.365 |  |  | 0.035 | met |
-| function_typical (mV/fC) | 170 to 230 | 194 to 199 |  |  | 23.7 | met |
-| function (mV/fC) | 170 to 230 | 194 to 199 | 185 to 185 | 189 to 209 | 14.7 | met |
-| stability_preamp (deg) | at least 60 | 72.9 to 92.1 | 75.6 to 100 | 60.8 to 86.6 | 0.835 | met |
-| stability_gain (deg) | at least 60 | 84.0 | 88.3 | 79.4 | 19.4 | met |
-| stability_shaper (deg) | at least 60 | 98.0 to 105 | 99.2 to 104 | 95.5 to 104 | 35.5 | met |
-| stability_diffamp (deg) | at least 60 | 84.7 to 97.9 | 90.7 to 105 | 75.9 to 91.6 | 15.9 | met |
+| gain_500ns (mV/fC) | 170 to 230 | 199 | 181 | 215 | 11.2 | met |
+| gain_2us (mV/fC) | 170 to 230 | 195 | 183 | 207 | 12.8 | met |
+| inl_500ns (% FS) | 1 | 0.258 | 0.305 | 0.303 | 0.695 | met |
+| inl_2us (% FS) | 1 | 0.467 | 0.213 | 1.57 | -0.567 | fails at fast_hot |
+| enc_2us (e- rms) | 250 | 294 | 232 | 375 | -125 | fails at tt and fast_hot |
+| enc_2us_stretch (e- rms) | 200 | 294 | 232 | 375 | -175 | stretch missed |
+| supply_ripple (e- peak) | 200 | 84.9 to 308 | 51.4 to 376 | 153 to 351 | -176 | fails at tt and slow_cold and fast_hot |
+| leakage_gain_shift (%), at 60 C | 3 | 0.164 | 0.152 | 0.170 | 2.83 | met |
+| cdet_gain_shift (%) | 3 | 0.00728 | 0.263 | 0.0602 | 2.74 | met |
+| offset_sigma (mV), 30 samples | 5 | 3.00 | | | 2.00 | met |
+| power (mW) | 0.4 | 0.360 |  |  | 0.040 | met |
+| function_typical (mV/fC) | 170 to 230 | 190 to 198 |  |  | 20.0 | met |
+| function (mV/fC) | 170 to 230 | 190 to 198 | 181 to 183 | 185 to 207 | 11.4 | met |
+| stability_preamp (deg) | at least 60 | 73.0 to 92.1 | 75.5 to 100 | 60.9 to 86.7 | 0.860 | met |
+| stability_gain (deg) | at least 60 | 83.6 | 88.8 | 77.3 | 17.3 | met |
+| stability_shaper (deg) | at least 60 | 98.8 to 106 | 100 to 105 | 96.5 to 105 | 36.5 | met |
+| stability_diffamp (deg) | at least 60 | 84.2 to 97.5 | 89.4 to 105 | 75.4 to 91.3 | 15.4 | met |
 | stability_bias (deg) | at least 60 | 85.9 to 95.1 | 96.5 to 107 | 74.8 to 85.7 | 14.8 | met |
-| startup_bias (us) | 20 | 3.04 to 8.4 | 7.47 to 16.5 | 0.671 to 3.57 | 3.54 | met |
+| startup_bias (us) | 20 | 3.04 to 8.4 | 7.47 to 16.5 | 0.670 to 3.57 | 3.54 | met |
 | rearm_stretch (us) | 8 | 8.46 | 8.46 | 8.46 | -0.461 | stretch missed |
-| function_powerup (mV/fC) | 170 to 230 | 202 | 187 | 215 | 14.5 | met |
-| rearm_residual (% FS) | 0.5 | 0.136 | 0.388 | 1.65 | -1.15 | fails at fast_hot |
-| strobe_window (mV/fC) | 170 to 230 | 199 to 202 | 184 to 188 | 209 to 210 | 14.3 | met |
-| vref_release (mV) | 1 | 0.406 | 0.0623 | 0.418 | 0.582 | met |
-| release_step (mV) | 2 | 0.536 to 0.851 | 0.832 to 1.02 | 0.0428 to 1.28 | 0.723 | met |
-| arrival_spread (e-) | 50 | 43.7 | 31.4 | 112 | -62.0 | fails at fast_hot |
-| psrr_band (e-) | 200 | 18.4 to 329 | 9.41 to 352 | 25.7 to 370 | -170 | fails at tt and slow_cold and fast_hot |
-| valid_flatness (mV) | 0.3 | 0.00262 to 0.0131 | 0.057 to 0.133 | 0.0113 to 0.0208 | 0.167 | met |
-| preamp_cdet_gain_shift (%) | 3 | 0.14 | 0.11 | 0.16 | 2.84 | met, `signoff/preamp.toml` |
+| function_powerup (mV/fC) | 170 to 230 | 199 | 183 | 212 | 12.8 | met |
+| rearm_residual (% FS) | 0.5 | 0.109 | 0.382 | 1.65 | -1.15 | fails at fast_hot |
+| strobe_window (mV/fC) | 170 to 230 | 198 to 199 | 183 to 184 | 206 to 207 | 12.5 | met |
+| vref_release (mV) | 1 | 0.406 | 0.0613 | 0.418 | 0.582 | met |
+| release_step (mV) | 2 | 0.782 to 0.850 | 0.765 to 0.841 | 1.06 to 1.27 | 0.734 | met |
+| arrival_spread (e-) | 50 | 40.2 | 35.4 | 135 | -84.6 | fails at fast_hot |
+| psrr_band (e-) | 200 | 10.6 to 328 | 6.00 to 345 | 12.5 to 360 | -160 | fails at tt and slow_cold and fast_hot |
+| valid_flatness (mV) | 0.3 | 0.00164 to 0.0116 | 0.0483 to 0.121 | 0.0103 to 0.0194 | 0.179 | met |
+| preamp_cdet_gain_shift (%) | 3 | 0.139 | 0.113 | 0.162 | 2.84 | met, `signoff/preamp.toml` |
 
 enc_2us is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench weights the shaper's output noise by the difference of the freeze and hold samples, divides by the signal per charge between them, and lists every device's share grouped by block. The rows after rearm_stretch are the project's own, in `signoff/channel.toml`. The levels of every node and the saturation margins at the three corners and six crossings are in `doc/levels.rst`, and the crossings' rows in `doc/crossings.rst`.
 
@@ -76,7 +76,7 @@ Run one event sequence through the whole channel at typical, which prints the he
 make event
 ```
 
-`make test` is the test command that `.ci/run` calls. `make layout` draws the preamplifier into `build/gds/preamp.gds`. `make levels` rewrites `doc/levels.rst`, and `make crossings` runs each block's shortest bench at the crossings and rewrites `doc/crossings.rst`. Neither is part of CI. While you work on one bench, run `signoff sim signoff/channel.toml BENCH --corner tt`.
+`make test` is the test command that `.ci/run` calls. `make layout` draws the preamplifier into `build/gds/preamp.gds`. `make levels` rewrites `doc/levels.rst`, and `make crossings` runs each block's shortest bench and both linearity benches at the crossings and rewrites `doc/crossings.rst`. Neither is part of CI. While you work on one bench, run `signoff sim signoff/channel.toml BENCH --corner tt`.
 
 ## Ports
 
@@ -125,29 +125,29 @@ CPU time of each bench in the CI run above, summed over its corners and samples 
 
 | Bench | Runs | CPU (min) | Longest run (min) |
 | --- | --- | --- | --- |
-| ripple | 3 | 34.7 | 12.1 |
-| offset | 30 | 11.9 | 0.5 |
-| arrival | 3 | 9.0 | 3.0 |
-| linearity_2us | 3 | 6.1 | 2.1 |
-| rearm | 3 | 6.1 | 2.1 |
-| event | 3 | 5.2 | 1.8 |
-| powerup | 3 | 4.9 | 1.7 |
-| linearity_500ns | 3 | 3.4 | 1.2 |
-| leakage | 3 | 3.3 | 1.1 |
-| cdet | 3 | 2.3 | 0.8 |
-| noise | 3 | 2.0 | 0.7 |
-| strobe_window | 3 | 1.7 | 0.6 |
-| stability_shaper | 3 | 0.8 | 0.4 |
+| ripple | 3 | 27.8 | 9.6 |
+| arrival | 3 | 8.8 | 3.0 |
+| offset | 30 | 8.3 | 0.4 |
+| linearity_2us | 3 | 4.2 | 1.4 |
+| rearm | 3 | 3.5 | 1.2 |
+| powerup | 3 | 3.4 | 1.3 |
+| event | 3 | 3.2 | 1.1 |
+| leakage | 3 | 2.2 | 0.8 |
+| linearity_500ns | 3 | 2.1 | 0.7 |
+| noise | 3 | 1.6 | 0.6 |
+| cdet | 3 | 1.5 | 0.6 |
+| strobe_window | 3 | 1.1 | 0.4 |
+| psrr | 3 | 0.8 | 0.3 |
 | stability_preamp | 3 | 0.7 | 0.3 |
-| psrr | 3 | 0.6 | 0.2 |
-| stability_diffamp | 3 | 0.5 | 0.3 |
-| stability_gain | 3 | 0.5 | 0.3 |
-| power | 1 | 0.3 | 0.3 |
-| startup | 3 | 0.2 | 0.1 |
+| stability_shaper | 3 | 0.5 | 0.2 |
+| stability_diffamp | 3 | 0.3 | 0.2 |
+| stability_gain | 3 | 0.2 | 0.1 |
+| power | 1 | 0.2 | 0.2 |
+| startup | 3 | 0.1 | 0.0 |
 | stability_bias | 3 | 0.1 | 0.0 |
-| total | 85 | 94.3 | |
+| total | 85 | 70.6 | |
 
-The ripple bench takes the longest, 12.1 min at one corner. The arrival bench runs about 98 us of simulated time, and its longest run took 3.0 min. The planted fault (`tests/faults/gain_divider_to_output.patch`, the gain stage's divider wired to its output) reruns the event bench at tt and took 70 s. The preamplifier's configuration (DRC, LVS, preamp_cdet at three corners and the layout fault) takes under a minute.
+The ripple bench takes the longest, 9.6 min at one corner. The arrival bench runs about 98 us of simulated time, and its longest run took 3.0 min. The planted fault (`tests/faults/gain_divider_to_output.patch`, the gain stage's divider wired to its output) reruns the event bench at tt and took 69 s. The preamplifier's configuration (DRC, LVS, preamp_cdet at three corners and the layout fault) takes under a minute.
 
 ## Files
 
