@@ -182,7 +182,7 @@ XFILTER VREFB VREF BYPASS VDD VSS bias_filter
 * follower replica, a tenth of the peak detector follower at a tenth of its sink
 XMO9 o9 vpmf VDD VDD sg13_lv_pmos w=4u l=2u ng=1
 XMOC9 vshape vcpmf o9 VDD sg13_lv_pmos w=4u l=1u ng=1
-XMRF vshape vshape vfollow vfollow sg13_lv_nmos w=1u l=1u ng=1 $ weak inversion, so the shaper rests near 0.5 V
+XMRF vshape vshape vfollow vfollow sg13_lv_nmos w=1u l=1u ng=1 $ moderate inversion, so the shaper rests near 0.5 V
 XRS vfollow VSS VSS rhigh w=0.5u l=40u $ about 110 kohm, the follower source near 0.2 V
 
 * PTAT share of the replica source drop, two core branches into the source resistor

@@ -52,7 +52,7 @@ XCc LP3 VSS cap_cmim w=12.9u l=12.9u $ 0.25 pF, with the follower's gate
 * The follower sits in an isolated p-well tied to its source, which removes the
 * body effect. Tie the isolating n-well and buried layer to FOL as well, not to
 * VDD, because their junction would otherwise couple VDD onto FOL.
-XMfol VFOL LP3 FOL FOL sg13_lv_nmos w=10u l=1u ng=10 $ ten times the bias block's replica at ten times its current, weak inversion for a low gate-source voltage
+XMfol VFOL LP3 FOL FOL sg13_lv_nmos w=10u l=1u ng=10 $ ten times the bias block's replica at ten times its current, moderate inversion for a low gate-source voltage
 XRfol VDD VFOL VSS rhigh w=1u l=6.6u $ 10 kohm, 0.1 V drop at 10 uA
 XCfol VFOL VSS cap_cmim w=45u l=45u $ 3 pF, 5 MHz corner for the drain junction's supply path
 XMsink FOL IBIAS VSS VSS sg13_lv_nmos w=20u l=2u ng=4 $ 10 uA, 5x reference, saturated above 0.1 V

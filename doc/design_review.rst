@@ -452,5 +452,5 @@ Found at the crossings
    * - 61
      - At slow_fast_passives 1.33 fC lifts the shaper past its OTAs' range, 1.58 % FS INL.
      - serious
-     - Weak-inversion follower and replica, held levels 30 mV lower, difference ratio 2.26.
+     - Moderate-inversion follower and replica, held levels 30 mV lower, difference ratio 2.26.
      - Both linearity benches in ``make crossings``.

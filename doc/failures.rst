@@ -313,7 +313,7 @@ At the slow_fast_passives crossing (ss, 1.08 V, -20 C, passives bcs) linearity r
 
 Three attempts, each through the linearity benches at the crossing:
 
-1. The peak detector's follower and its replica in the bias block at W/L 5 in place of 1.25, so that the follower's gate-source voltage and with it VSHAPE fall by about 0.1 V. The INL read 0.665 and 0.695 % FS, but 1.33 fC still read 1.7 % low, and the gain rose by about 3 %, because the follower in weak inversion passes 0.99 of the step in place of about 0.97.
+1. The peak detector's follower and its replica in the bias block at W/L 5 in place of 1.25, so that the follower's gate-source voltage and with it VSHAPE fall by about 0.1 V. The INL read 0.665 and 0.695 % FS, but 1.33 fC still read 1.7 % low, and the gain rose by about 3 %, because the follower in moderate inversion passes 0.99 of the step in place of about 0.97.
 2. W/L 10. The shaper and the follower were then linear within 0.5 % over the five charges, but 1.33 fC read 2.7 % low at OUT. The difference amplifier's input pair now limited, with HELD at 0.848 V at full scale, where its input devices have about 0.1 V across them already at 0.80 V. A DC sweep of the difference amplifier at the crossing shows its gain 3.4 % down with HELD at 0.82 V. gain_500ns read 231.5 mV/fC at fast_cold against at most 230.
 3. W/L 10, the replica's source resistor cut from 47.5 to 40 um, which lowers the follower source and every held level by about 30 mV at the slow corners and by less at the fast ones, and the difference amplifier's ratio cut from 2.35 to 2.26 for the follower's higher gain. The rows are met at every corner and crossing (tables in ``doc/crossings.rst`` and the README).
 
