@@ -47,10 +47,9 @@ Coutref OUTREF 0 2p
 set num_threads=1
 * Gain of the difference amplifier, 1 + 2 R2/RG in circuits/diffamp.sp
 let diff_ratio = 2.26
-op
 
 * 2 us range, then 0.5 us
-let range_level = v(range_src)
+let range_level = @vrange[dc]
 set levels = ( "$&range_level" 0 )
 foreach level $levels
   alter Vrange dc = $level

@@ -311,13 +311,13 @@ Shaper compressing at full scale at 1.08 V
 
 At the slow_fast_passives crossing (ss, 1.08 V, -20 C, passives bcs) linearity read 1.575 % FS on the 0.5 us range and 1.431 % FS on the 2 us range, and the 1.33 fC event alone read 211.7 mV/fC against 220 to 223 for the others (``linearity_500ns`` and ``linearity_2us`` through ``crossings/crossings.toml`` on 936c738, extracted preamplifier). The shaper rested at 0.775 V in operation and 1.33 fC took it to 0.909 V. A DC sweep of the shaper alone with 2 uA into IBIAS gives an incremental gain of 0.996 at 0.80 V, 0.974 at 0.88 V and 0.937 at 0.90 V at ss, 1.08 V, -20 C, and the gain falls 0.5 % below its mid-range value at 0.845 V there, at 0.805 V at ss and 60 C, and at 0.815 V at ff and 60 C. At the top, the drain half of the OTA's input pair leaves saturation, because its drain sits one PMOS source-gate voltage under VDD (85 mV across it at 0.90 V).
 
-Three attempts, each through the linearity benches at the crossing:
+Three attempts, each through the linearity benches at the crossing on an uncommitted state of the change (extracted preamplifier, the other blocks from their schematics):
 
 1. The peak detector's follower and its replica in the bias block at W/L 5 in place of 1.25, so that the follower's gate-source voltage and with it VSHAPE fall by about 0.1 V. The INL read 0.665 and 0.695 % FS, but 1.33 fC still read 1.7 % low, and the gain rose by about 3 %, because the follower in moderate inversion passes 0.99 of the step in place of about 0.97.
 2. W/L 10. The shaper and the follower were then linear within 0.5 % over the five charges, but 1.33 fC read 2.7 % low at OUT. The difference amplifier's input pair now limited, with HELD at 0.848 V at full scale, where its input devices have about 0.1 V across them already at 0.80 V. A DC sweep of the difference amplifier at the crossing shows its gain 3.4 % down with HELD at 0.82 V. gain_500ns read 231.5 mV/fC at fast_cold against at most 230.
 3. W/L 10, the replica's source resistor cut from 47.5 to 40 um, which lowers the follower source and every held level by about 30 mV at the slow corners and by less at the fast ones, and the difference amplifier's ratio cut from 2.35 to 2.26 for the follower's higher gain. The rows are met at every corner and crossing (tables in ``doc/crossings.rst`` and the README).
 
-The follower is 10 um by 1 um in ten fingers, and its replica one finger of 1 um by 1 um. At 20 um by 2 um psrr_band read 351.6 e- at tt against 340.2, because the wider drain passes more of the follower's supply into its gate. A VX buffer at 2 uA in place of 1 uA, which made VX stiffer against the gain stage's divider current during an event, raised arrival_spread at fast_hot from 134.6 to 141.2 e- and was left out.
+The follower is 10 um by 1 um in ten fingers, and its replica one finger of 1 um by 1 um. At 20 um by 2 um psrr_band read 351.6 e- at tt against 340.2 (``psrr``, uncommitted states, extracted preamplifier), because the wider drain passes more of the follower's supply into its gate. A VX buffer at 2 uA in place of 1 uA, which made VX stiffer against the gain stage's divider current during an event, raised arrival_spread at fast_hot from 134.6 to 141.2 e- (``arrival``, uncommitted state, extracted preamplifier) and was left out.
 
 The shaper now rests 0.45 to 0.60 V over the corners and crossings (``doc/levels.rst``), and its OTAs' floor is 0.35 to 0.49 V. The bank switches conduct less at that level: at ss, 1.08 V and -20 C the NMOS and PMOS together read 6.5 kohm at 0.45 V and 32 kohm at 0.55 V. This lengthens the 0.5 us range's time constants by up to about 20 %, but the held level is the settled step, and the 0.5 us range's gain and INL are met there.
 
@@ -326,6 +326,6 @@ Armed operating point lost at slow, cold corners
 
 The crossing runs above also showed ``linearity_2us`` at slow_cold_1v32 with no level (0.0013 mV/fC on 936c738). Its DC operating point failed through gmin and source stepping, and ngspice's transient fallback, 10 us long, left the 10 Mohm and 10 pF mirror gate lines far from their levels, so the channel was off. Every channel operating point needs gmin stepping, because the bias block alone fails a plain Newton solve from zero, and the outcome of the stepping is erratic at ss and -20 C: the bias block alone at slow_cold failed with a gmin factor of 2 and converged with 1.5, 2.5, 3 and 10. With the preamplifier armed, so that IN is held only by the gate in weak inversion, op-only copies of 13 channel benches at six corners, on an intermediate state of the change above, failed in 6 of 78 runs with the default factor of 10 and in 7 of 78 with 3. A nodeset on the beta multiplier, a nodeset on IN, more iterations, KLU and a larger pivot tolerance each mended some runs and broke others.
 
-While RST_N is low the sequencer drives RESET, CLEAR and BYPASS high, but d_cosim holds its outputs low for the first two clock edges. The harness now holds the three high for the first 150 ns and sets the gmin factor to 1.5. In op-only copies of 13 channel benches at the three corners and six crossings, and of ``offset`` in 30 mismatch samples, none of the 147 operating points failed on 83038de. The noise and levels benches, which need the armed operating point, solve once with the hold and again without it, and the psrr bench uses the same gmin factor. All three now fail the run when IN is not within 5 mV of VREF. The armed solve still fails in 2 of the 18 noise and levels copies (noise at slow_cold_1v32 and slow_fast_passives) and in psrr at slow_cold_1v32. None of these runs is part of CI or of ``make crossings``.
+While RST_N is low the sequencer drives RESET, CLEAR and BYPASS high, but d_cosim holds its outputs low for the first two clock edges. The harness now holds the three high for the first 150 ns and sets the gmin factor to 1.5. In op-only copies of 13 channel benches at the three corners and six crossings, and of ``offset`` in 30 mismatch samples, none of the 147 operating points failed on 83038de. The noise and levels benches, which need the armed operating point, solve once with the hold and again without it, and the psrr bench uses the same gmin factor. All three now fail the run when IN is not within 5 mV of VREF. With the extra operating points ahead of it, the noise analysis's spectral plot was no longer named noise1, and the bench's ``setplot noise1`` stopped the run, so the bench now selects the plot before the integrated noise. The armed solve still fails in 2 of the 18 noise and levels copies (noise at slow_cold_1v32 and slow_fast_passives) and in psrr at slow_cold_1v32. None of these runs is part of CI or of ``make crossings``.
 
-The reset-state start also moves the first events after power-up. On the circuits of 936c738 with the new harness, inl_500ns reads 0.277, 0.311 and 0.178 % FS at tt, fast_hot and fast_cold against 0.728, 0.241 and 0.512, inl_2us 0.457, 1.566 and 0.898 % FS against 0.357, 1.533 and 0.864, and arrival_spread at fast_hot 120.1 e- against 112 in the CI run of 29449cb. The 2 us range's residuals now fall monotonically from the first event to the last, the slope of the preamplifier output after release described under "Baseline slope after each release". The circuit change of the section above then moves arrival_spread at fast_hot to 134.6 e-.
+The reset-state start also moves the first events after power-up. On the circuits of 936c738 with the new harness (extracted preamplifier), inl_500ns reads 0.277, 0.311 and 0.178 % FS at tt, fast_hot and fast_cold against 0.728, 0.241 and 0.512, inl_2us 0.457, 1.566 and 0.898 % FS against 0.357, 1.533 and 0.864, and arrival_spread at fast_hot 120.1 e- against 112 in the CI run of 29449cb. The 2 us range's residuals now fall monotonically from the first event to the last, the slope of the preamplifier output after release described under "Baseline slope after each release". The circuit change of the section above then moves arrival_spread at fast_hot to 134.6 e-.
