@@ -11,11 +11,6 @@ VSS VSS 0 0
 Cdet IN 0 {cdet}
 Ileak IN 0 DC {ileak}
 
-* Gentle gmin steps
-* The armed operating point needs gmin stepping for the bias block's start-up,
-* and steps of the default factor of 10 failed on the 0.5 us range at slow_cold.
-.option gminfactor=1.5
-
 * Reference current with finite output resistance
 Iref VDD IREF DC 1u
 Rref VDD IREF 100Meg
@@ -52,15 +47,36 @@ let diff_ratio = 2.26
 let range_level = @vrange[dc]
 set levels = ( "$&range_level" 0 )
 foreach level $levels
-  alter Vrange dc = $level
-
-  * Fail the run on an operating point whose input is not at VREF
-  op
-  let armed_error = abs(v(in) - v(xdut.vref))
-  let vref_level = v(xdut.vref)
-  if armed_error > 5m | vref_level < 0.25
-    echo "Error: no armed operating point, VREF $&vref_level V, IN $&armed_error V away"
+  * Armed operating point. The outcome of the gmin steps is erratic at ss and
+  * -20 C, and ngspice's transient fallback leaves the filtered bias lines or
+  * the preamplifier's output far from their levels. A solve also depends on
+  * the state that earlier analyses left, so each solve, and the AC analysis
+  * that repeats it, starts from a reset circuit. A solve whose VREF, IN or
+  * preamplifier output is off is repeated with other steps, and the run fails
+  * if none holds.
+  set armed = 0
+  set solved_with = 1.5
+  foreach factor 1.5 3 2.5
+    if $armed = 0
+      reset
+      alter Vrange dc = $level
+      option gminfactor=$factor
+      op
+      let in_error = abs(v(in) - v(xdut.vref))
+      let pre_error = abs(v(xdut.pre) - v(xdut.vref))
+      let vref_level = v(xdut.vref)
+      if in_error < 5m & pre_error < 50m & vref_level > 0.25
+        set armed = 1
+        set solved_with = $factor
+      end
+    end
   end
+  if $armed = 0
+    echo "Error: no armed operating point, VREF $&vref_level V, IN $&in_error V and the preamplifier output $&pre_error V away"
+  end
+  reset
+  alter Vrange dc = $level
+  option gminfactor=$solved_with
   ac dec 50 1k 100meg
   echo "range at $level V"
 

@@ -122,7 +122,10 @@ XMA cb ca VSS VSS sg13_lv_nmos w=8u l=1u ng=2
 * follow vcpm, which has no room for a cascode at slow_cold
 XMB vcpm cb ca VSS sg13_lv_nmos w=16u l=4u ng=1
 XRC ca VSS VSS rhigh w=0.5u l=95u
-Ccb cb VSS 50f
+* 50 fF. With about 120 fF of XMB's gate it sets the loop's dominant pole:
+* crossover 7 to 12 MHz at 90 to 91 degrees at tt, slow_cold and fast_hot,
+* against 11 to 16 MHz at 88 to 90 degrees without it.
+XCcb cb VSS cap_cmim w=5.72u l=5.72u
 
 * PTAT share of the level current, equal to the core branch
 XMN3 n3 ng1 VSS VSS sg13_lv_nmos w=64u l=4u ng=16

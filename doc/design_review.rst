@@ -454,3 +454,21 @@ Found at the crossings
      - serious
      - Moderate-inversion follower and replica, held levels 30 mV lower, difference ratio 2.26.
      - Both linearity benches in ``make crossings``.
+
+Found in the netlists
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 62
+     - The bias block's level loop carried an ideal 50 fF capacitor, not the kit's device.
+     - minor
+     - A 5.72 um cap_cmim; the loop holds 88 to 91 degrees with or without it.
+     - ``startup``, ``psrr``.

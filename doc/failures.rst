@@ -326,6 +326,13 @@ Armed operating point lost at slow, cold corners
 
 The crossing runs above also showed ``linearity_2us`` at slow_cold_1v32 with no level (0.0013 mV/fC on 936c738). Its DC operating point failed through gmin and source stepping, and ngspice's transient fallback, 10 us long, left the 10 Mohm and 10 pF mirror gate lines far from their levels, so the channel was off. Every channel operating point needs gmin stepping, because the bias block alone fails a plain Newton solve from zero, and the outcome of the stepping is erratic at ss and -20 C: the bias block alone at slow_cold failed with a gmin factor of 2 and converged with 1.5, 2.5, 3 and 10. With the preamplifier armed, so that IN is held only by the gate in weak inversion, op-only copies of 13 channel benches at six corners, on an intermediate state of the change above, failed in 6 of 78 runs with the default factor of 10 and in 7 of 78 with 3. A nodeset on the beta multiplier, a nodeset on IN, more iterations, KLU and a larger pivot tolerance each mended some runs and broke others.
 
-While RST_N is low the sequencer drives RESET, CLEAR and BYPASS high, but d_cosim holds its outputs low for the first two clock edges. The harness now holds the three high for the first 150 ns and sets the gmin factor to 1.5. In op-only copies of 13 channel benches at the three corners and six crossings, and of ``offset`` in 30 mismatch samples, none of the 147 operating points failed on 83038de. The noise and levels benches, which need the armed operating point, solve once with the hold and again without it, and the psrr bench uses the same gmin factor. All three now fail the run when IN is not within 5 mV of VREF. With the extra operating points ahead of it, the noise analysis's spectral plot was no longer named noise1, and the bench's ``setplot noise1`` stopped the run, so the bench now selects the plot before the integrated noise. The armed solve still fails in 2 of the 18 noise and levels copies (noise at slow_cold_1v32 and slow_fast_passives) and in psrr at slow_cold_1v32. None of these runs is part of CI or of ``make crossings``.
+While RST_N is low the sequencer drives RESET, CLEAR and BYPASS high, but d_cosim holds its outputs low for the first two clock edges. The harness now holds the three high for the first 150 ns and sets the gmin factor to 1.5. In op-only copies of 13 channel benches at the three corners and six crossings, and of ``offset`` in 30 mismatch samples, none of the 147 operating points failed on 83038de. The noise and levels benches, which need the armed operating point, solve once with the hold and again without it, and the psrr bench then used the same gmin factor. All three fail the run when IN is not within 5 mV of VREF. With the extra operating points ahead of it, the noise analysis's spectral plot was no longer named noise1, and the bench's ``setplot noise1`` stopped the run, so the bench now selects the plot before the integrated noise. The armed solve still fails in 2 of the 18 noise and levels copies (noise at slow_cold_1v32 and slow_fast_passives). None of these runs is part of CI or of ``make crossings``.
 
 The reset-state start also moves the first events after power-up. On the circuits of 936c738 with the new harness (extracted preamplifier), inl_500ns reads 0.277, 0.311 and 0.178 % FS at tt, fast_hot and fast_cold against 0.728, 0.241 and 0.512, inl_2us 0.457, 1.566 and 0.898 % FS against 0.357, 1.533 and 0.864, and arrival_spread at fast_hot 120.1 e- against 112 in the CI run of 29449cb. The 2 us range's residuals now fall monotonically from the first event to the last, the slope of the preamplifier output after release described under "Baseline slope after each release". The circuit change of the section above then moves arrival_spread at fast_hot to 134.6 e-.
+
+psrr's armed operating point lost with the kit's capacitor
+----------------------------------------------------------
+
+With the level loop's capacitor in the bias block a cap_cmim, the psrr bench's solve for the 0.5 us range at slow_cold fell onto ngspice's transient fallback, which left the mirror gate lines near VDD and VREF at 7 mV, and the run failed its check. Two faults of the bench showed behind it. A solve depends on the state that earlier analyses left: at slow_cold_1v32 an ``op`` converged and the AC analysis's own solve, with the same options, fell back, so the check passed on one operating point and the transfers came from another (503.9 e- at 10 kHz, 3.7 e- at 1 MHz on the 0.5 us range). And a fallback run from zero for 5 ms, tried as a fix and left out, settled VREF and the bias lines but left the preamplifier's output 120 mV above VREF with IN at VREF, which a check on IN alone passes.
+
+The bench now resets the circuit before each solve and before the AC analysis, tries gmin factors of 1.5, 3 and 2.5 in turn, and also checks the preamplifier's output (within 50 mV of VREF; armed, it sits 2.4 to 10.7 mV below at tt, slow_cold and fast_hot). Its transfers at tt, slow_cold and fast_hot match the previous bench's on the ideal capacitor within 0.01 e-, and slow_cold_1v32 reads 249.8 e- (``psrr``, extracted preamplifier, uncommitted state of this change).

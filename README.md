@@ -119,7 +119,7 @@ Dead time, from the STROBE edge to READY, counted in 50 ns cycles with two to th
 
 ## Verification
 
-Every bench is a plain ngspice deck in `benches/` that includes the shared harness (`benches/harness.sp`) and the whole channel (`circuits/channel.sp`), or one block with the transistor bias block. The harness has the 1 pF detector with its leakage and shot noise, trapezoidal charge pulses of 150 ns, the supply with its optional ripple, the logic pins through 1 kohm, IREF with 100 Mohm of output resistance and the sequencer through d_cosim and Verilator. Its operating point is the reset state, with RESET, CLEAR and BYPASS held high for the first 150 ns as the sequencer holds them while RST_N is low, and the benches that need the armed operating point (noise, psrr, levels) fail the run when IN is not at VREF. The scripts that compute a figure are in `benches/measure.py`, with tests in `tests/`. Besides the locked rows' benches, `arrival` prints the preamplifier's step at each reset release, the held level of 0.67 fC arriving 0.2, 10 and 50 us after READY with their spread, and the pedestal of a strobe with no charge. `psrr` is an AC run of the armed channel from VDD, which prints each block's transfer and the held shift in electrons at 10 kHz, 100 kHz, 1 MHz, 5 MHz and 20 MHz on both ranges. `preamp_cdet` runs the preamplifier alone with the transistor bias block, and is the row of `signoff/preamp.toml` on its extracted layout.
+Every bench is a plain ngspice deck in `benches/` that includes the shared harness (`benches/harness.sp`) and the whole channel (`circuits/channel.sp`), or one block with the transistor bias block. The harness has the 1 pF detector with its leakage and shot noise, trapezoidal charge pulses of 150 ns, the supply with its optional ripple, the logic pins through 1 kohm, IREF with 100 Mohm of output resistance and the sequencer through d_cosim and Verilator. Its operating point is the reset state, with RESET, CLEAR and BYPASS held high for the first 150 ns as the sequencer holds them while RST_N is low, and the benches that need the armed operating point (noise, psrr, levels) fail the run when IN is not at VREF. psrr also checks the preamplifier's output, and solves each range from a reset circuit with gmin factors of 1.5, 3 and 2.5 in turn. The scripts that compute a figure are in `benches/measure.py`, with tests in `tests/`. Besides the locked rows' benches, `arrival` prints the preamplifier's step at each reset release, the held level of 0.67 fC arriving 0.2, 10 and 50 us after READY with their spread, and the pedestal of a strobe with no charge. `psrr` is an AC run of the armed channel from VDD, which prints each block's transfer and the held shift in electrons at 10 kHz, 100 kHz, 1 MHz, 5 MHz and 20 MHz on both ranges. `preamp_cdet` runs the preamplifier alone with the transistor bias block, and is the row of `signoff/preamp.toml` on its extracted layout.
 
 CPU time of each bench in the CI run above, summed over its corners and samples (each job runs one ngspice thread, timed from its files). The sequencer is clocked digitally in the benches, which made the channel transients about four times faster (`doc/failures.rst`):
 
