@@ -20,7 +20,7 @@ Each block is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rhig
 
 ## Results
 
-Figures of the whole channel from the CI run of 2026-12-24 (`bash .ci/run` with an empty HOME on a fresh clone of commit 158991d, about 12 min wall, 71 CPU-min for the channel on 8 cores). The preamplifier is its extracted layout in every row (the merged netlist of `make extract`) except stability_preamp, whose bench breaks the loop inside the preamplifier and so simulates its schematic core with estimated wire loads; the same loop broken in a copy of the extraction gives more margin at every corner (`doc/failures.rst`). The other blocks are their schematics. Nothing comes from a model. Where a bench prints one value per case (loops, modes, ripple phases, events, frequencies), the range is given. The margin is the distance from the limit at the worst corner, in the row's unit, and negative where the row fails. The channel's verdict is SIGNOFF OPEN (20 of 32 rows met, every failing row in `signoff/pending`, fault caught), and preamp_cdet_gain_shift comes from `signoff run signoff/preamp.toml` in the same CI run (SIGNOFF PASS). No operating point in that run needed ngspice's transient fallback. The model rows, the logic bench, the reset test and the flow are not built yet and are listed in `signoff/pending`.
+Figures of the whole channel from the CI run of 2026-12-24 (`bash .ci/run` with an empty HOME on a fresh clone of commit ed1725c, about 13 min wall, 80 CPU-min for the channel on 8 cores). The preamplifier is its extracted layout in every row (the merged netlist of `make extract`) except stability_preamp, whose bench breaks the loop inside the preamplifier and so simulates its schematic core with estimated wire loads; the same loop broken in a copy of the extraction gives more margin at every corner (`doc/failures.rst`). The other blocks are their schematics. Nothing comes from a model. Where a bench prints one value per case (loops, modes, ripple phases, events, frequencies), the range is given. The margin is the distance from the limit at the worst corner, in the row's unit, and negative where the row fails. The channel's verdict is SIGNOFF OPEN (20 of 32 rows met, every failing row in `signoff/pending`, fault caught), and preamp_cdet_gain_shift comes from `signoff run signoff/preamp.toml` in the same CI run (SIGNOFF PASS). One operating point in that run fell onto ngspice's transient fallback, the psrr bench's first solve of the 0.5 us range at slow_cold, which the bench rejected before it solved again (signoff notes the fallback). The model rows, the logic bench, the reset test and the flow are not built yet and are listed in `signoff/pending`.
 
 | Row | Limit | tt | slow_cold | fast_hot | Margin at worst | Status |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -30,10 +30,10 @@ Figures of the whole channel from the CI run of 2026-12-24 (`bash .ci/run` with 
 | inl_2us (% FS) | 1 | 0.467 | 0.213 | 1.57 | -0.567 | fails at fast_hot |
 | enc_2us (e- rms) | 250 | 294 | 232 | 375 | -125 | fails at tt and fast_hot |
 | enc_2us_stretch (e- rms) | 200 | 294 | 232 | 375 | -175 | stretch missed |
-| supply_ripple (e- peak) | 200 | 84.9 to 308 | 51.4 to 376 | 153 to 351 | -176 | fails at tt and slow_cold and fast_hot |
+| supply_ripple (e- peak) | 200 | 84.8 to 309 | 50.6 to 376 | 154 to 351 | -176 | fails at tt and slow_cold and fast_hot |
 | leakage_gain_shift (%), at 60 C | 3 | 0.164 | 0.152 | 0.170 | 2.83 | met |
 | cdet_gain_shift (%) | 3 | 0.00728 | 0.263 | 0.0602 | 2.74 | met |
-| offset_sigma (mV), 30 samples | 5 | 3.00 | | | 2.00 | met |
+| offset_sigma (mV), 30 samples | 5 | 1.93 | | | 3.07 | met |
 | power (mW) | 0.4 | 0.360 |  |  | 0.040 | met |
 | function_typical (mV/fC) | 170 to 230 | 190 to 198 |  |  | 20.0 | met |
 | function (mV/fC) | 170 to 230 | 190 to 198 | 181 to 183 | 185 to 207 | 11.4 | met |
@@ -47,14 +47,14 @@ Figures of the whole channel from the CI run of 2026-12-24 (`bash .ci/run` with 
 | function_powerup (mV/fC) | 170 to 230 | 199 | 183 | 212 | 12.8 | met |
 | rearm_residual (% FS) | 0.5 | 0.109 | 0.382 | 1.65 | -1.15 | fails at fast_hot |
 | strobe_window (mV/fC) | 170 to 230 | 198 to 199 | 183 to 184 | 206 to 207 | 12.5 | met |
-| vref_release (mV) | 1 | 0.406 | 0.0613 | 0.418 | 0.582 | met |
+| vref_release (mV) | 1 | 0.406 | 0.0651 | 0.418 | 0.582 | met |
 | release_step (mV) | 2 | 0.782 to 0.850 | 0.765 to 0.841 | 1.06 to 1.27 | 0.734 | met |
 | arrival_spread (e-) | 50 | 40.2 | 35.4 | 135 | -84.6 | fails at fast_hot |
 | psrr_band (e-) | 200 | 10.6 to 328 | 6.00 to 345 | 12.5 to 360 | -160 | fails at tt and slow_cold and fast_hot |
 | valid_flatness (mV) | 0.3 | 0.00164 to 0.0116 | 0.0483 to 0.121 | 0.0103 to 0.0194 | 0.179 | met |
 | preamp_cdet_gain_shift (%) | 3 | 0.139 | 0.113 | 0.162 | 2.84 | met, `signoff/preamp.toml` |
 
-enc_2us is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench weights the shaper's output noise by the difference of the freeze and hold samples, divides by the signal per charge between them, and lists every device's share grouped by block. The rows after rearm_stretch are the project's own, in `signoff/channel.toml`. The levels of every node and the saturation margins at the three corners and six crossings are in `doc/levels.rst`, and the crossings' rows in `doc/crossings.rst`.
+enc_2us is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench weights the shaper's output noise by the difference of the freeze and hold samples, divides by the signal per charge between them, and lists every device's share grouped by block. offset_sigma comes from one fixed-seed draw of 30 mismatch samples, and any device with its own mismatch shifts every draw: the same seed gave 3.00 mV on 1bf06f8, before the bias block's level-loop capacitor became a cap_cmim (`signoff sim signoff/channel.toml offset`), so the row's figure carries the spread of a 30-sample estimate. The rows after rearm_stretch are the project's own, in `signoff/channel.toml`. The levels of every node and the saturation margins at the three corners and six crossings are in `doc/levels.rst`, and the crossings' rows in `doc/crossings.rst`.
 
 The preamplifier is drawn (`layout/preamp.py`, 284.6 x 347.0 um, DRC clean, LVS matched, in `signoff run signoff/preamp.toml`). `make extract` runs the layout match with `signoff extract` and merges the parallel fingers of Magic's netlist (530 transistors) into multi-finger devices (43), each named after its type and nets, keeping every wiring capacitor (`layout/merge_parallel.py`). Both configurations simulate that netlist, so every channel figure above includes the drawn preamplifier's wiring. Magic's flat netlist gives the same charge gain within 0.11 % at tt and fast_hot, but takes three times the CPU, and with some wiring orders it stalled in ngspice (`doc/failures.rst`).
 
@@ -125,29 +125,29 @@ CPU time of each bench in the CI run above, summed over its corners and samples 
 
 | Bench | Runs | CPU (min) | Longest run (min) |
 | --- | --- | --- | --- |
-| ripple | 3 | 27.8 | 9.6 |
-| arrival | 3 | 8.8 | 3.0 |
-| offset | 30 | 8.3 | 0.4 |
-| linearity_2us | 3 | 4.2 | 1.4 |
-| rearm | 3 | 3.5 | 1.2 |
-| powerup | 3 | 3.4 | 1.3 |
-| event | 3 | 3.2 | 1.1 |
-| leakage | 3 | 2.2 | 0.8 |
-| linearity_500ns | 3 | 2.1 | 0.7 |
-| noise | 3 | 1.6 | 0.6 |
-| cdet | 3 | 1.5 | 0.6 |
-| strobe_window | 3 | 1.1 | 0.4 |
-| psrr | 3 | 0.8 | 0.3 |
-| stability_preamp | 3 | 0.7 | 0.3 |
-| stability_shaper | 3 | 0.5 | 0.2 |
-| stability_diffamp | 3 | 0.3 | 0.2 |
-| stability_gain | 3 | 0.2 | 0.1 |
+| ripple | 3 | 30.0 | 10.1 |
+| offset | 30 | 9.5 | 0.5 |
+| arrival | 3 | 8.3 | 2.9 |
+| linearity_2us | 3 | 5.7 | 2.1 |
+| event | 3 | 4.2 | 1.5 |
+| rearm | 3 | 3.7 | 1.3 |
+| powerup | 3 | 3.4 | 1.1 |
+| linearity_500ns | 3 | 2.9 | 1.0 |
+| leakage | 3 | 2.9 | 1.1 |
+| noise | 3 | 2.5 | 1.1 |
+| cdet | 3 | 1.9 | 0.7 |
+| strobe_window | 3 | 1.2 | 0.4 |
+| stability_shaper | 3 | 0.8 | 0.4 |
+| psrr | 3 | 0.8 | 0.4 |
+| stability_preamp | 3 | 0.6 | 0.3 |
+| stability_diffamp | 3 | 0.5 | 0.2 |
+| stability_gain | 3 | 0.4 | 0.3 |
 | power | 1 | 0.2 | 0.2 |
-| startup | 3 | 0.1 | 0.0 |
+| startup | 3 | 0.1 | 0.1 |
 | stability_bias | 3 | 0.1 | 0.0 |
-| total | 85 | 70.6 | |
+| total | 85 | 79.7 | |
 
-The ripple bench takes the longest, 9.6 min at one corner. The arrival bench runs about 98 us of simulated time, and its longest run took 3.0 min. The planted fault (`tests/faults/gain_divider_to_output.patch`, the gain stage's divider wired to its output) reruns the event bench at tt and took 69 s. The preamplifier's configuration (DRC, LVS, preamp_cdet at three corners and the layout fault) takes under a minute.
+The ripple bench takes the longest, 10.1 min at one corner. The arrival bench runs about 98 us of simulated time, and its longest run took 2.9 min. The planted fault (`tests/faults/gain_divider_to_output.patch`, the gain stage's divider wired to its output) reruns the event bench at tt and took 75 s. The preamplifier's configuration (DRC, LVS, preamp_cdet at three corners and the layout fault) takes under a minute.
 
 ## Files
 
