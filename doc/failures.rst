@@ -335,4 +335,4 @@ psrr's armed operating point lost with the kit's capacitor
 
 With the level loop's capacitor in the bias block a cap_cmim, the psrr bench's solve for the 0.5 us range at slow_cold fell onto ngspice's transient fallback, which left the mirror gate lines near VDD and VREF at 7 mV, and the run failed its check. Two faults of the bench showed behind it. A solve depends on the state that earlier analyses left: at slow_cold_1v32 an ``op`` converged and the AC analysis's own solve, with the same options, fell back, so the check passed on one operating point and the transfers came from another (503.9 e- at 10 kHz, 3.7 e- at 1 MHz on the 0.5 us range). And a fallback run from zero for 5 ms, tried as a fix and left out, settled VREF and the bias lines but left the preamplifier's output 120 mV above VREF with IN at VREF, which a check on IN alone passes.
 
-The bench now resets the circuit before each solve and before the AC analysis, tries gmin factors of 1.5, 3 and 2.5 in turn, and also checks the preamplifier's output (within 50 mV of VREF; armed, it sits 2.4 to 10.7 mV below at tt, slow_cold and fast_hot). Its transfers at tt, slow_cold and fast_hot match the previous bench's on the ideal capacitor within 0.01 e-, and slow_cold_1v32 reads 249.8 e- (``psrr``, extracted preamplifier, uncommitted state of this change).
+The bench now resets the circuit before each solve and before the AC analysis, tries gmin factors of 1.5, 3 and 2.5 in turn, and also checks the preamplifier's output (within 50 mV of VREF; armed, it sits 2.4 to 10.7 mV below at tt, slow_cold and fast_hot). Its transfers at tt, slow_cold and fast_hot match the previous bench's on the ideal capacitor within 0.01 e-, and slow_cold_1v32 reads 249.8 e- (``psrr``, extracted preamplifier, uncommitted state of this change). The noise bench checks its armed solve the same way before its noise analysis solves again, and is unchanged; in the CI run on ed1725c signoff, which notes a transient fallback in any bench's log, noted it in psrr alone.
