@@ -455,8 +455,8 @@ Found at the crossings
      - Moderate-inversion follower and replica, held levels 30 mV lower, difference ratio 2.26.
      - Both linearity benches in ``make crossings``.
 
-Found in the netlists
----------------------
+Found in the netlists and the README
+------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -472,3 +472,8 @@ Found in the netlists
      - minor
      - A 5.72 um cap_cmim; the loop holds 88 to 91 degrees with or without it.
      - ``startup``, ``psrr``.
+   * - 63
+     - The README's power-up wait and Cdet row omitted their conditions: a supply ramp of 10 us or longer, and the 0.5 us range.
+     - minor
+     - Name both where they are stated.
+     - ``startup``; the 2 us range by none.

@@ -32,7 +32,7 @@ Figures of the whole channel from the CI run of 2026-12-24 (`bash .ci/run` with 
 | enc_2us_stretch (e- rms) | 200 | 294 | 232 | 375 | -175 | stretch missed |
 | supply_ripple (e- peak) | 200 | 84.8 to 309 | 50.6 to 376 | 154 to 351 | -176 | fails at tt and slow_cold and fast_hot |
 | leakage_gain_shift (%), at 60 C | 3 | 0.164 | 0.152 | 0.170 | 2.83 | met |
-| cdet_gain_shift (%) | 3 | 0.00728 | 0.263 | 0.0602 | 2.74 | met |
+| cdet_gain_shift (%), 0.5 us range | 3 | 0.00728 | 0.263 | 0.0602 | 2.74 | met on the 0.5 us range; the 2 us range is not run by the cdet bench |
 | offset_sigma (mV), 30 samples | 5 | 1.93 | | | 3.07 | met |
 | power (mW) | 0.4 | 0.360 |  |  | 0.040 | met |
 | function_typical (mV/fC) | 170 to 230 | 190 to 198 |  |  | 20.0 | met |
@@ -42,7 +42,7 @@ Figures of the whole channel from the CI run of 2026-12-24 (`bash .ci/run` with 
 | stability_shaper (deg) | at least 60 | 98.8 to 106 | 100 to 105 | 96.5 to 105 | 36.5 | met |
 | stability_diffamp (deg) | at least 60 | 84.2 to 97.5 | 89.4 to 105 | 75.4 to 91.3 | 15.4 | met |
 | stability_bias (deg) | at least 60 | 85.9 to 95.1 | 96.5 to 107 | 74.8 to 85.7 | 14.8 | met |
-| startup_bias (us) | 20 | 3.04 to 8.4 | 7.47 to 16.5 | 0.670 to 3.57 | 3.54 | met |
+| startup_bias (us), 10 us supply ramp | 20 | 3.04 to 8.4 | 7.47 to 16.5 | 0.670 to 3.57 | 3.54 | met for a supply ramp of 10 us or longer (the startup bench's ramp); with a 1 us ramp it fails at slow_cold, so hold RST_N low longer after a faster ramp |
 | rearm_stretch (us) | 8 | 8.46 | 8.46 | 8.46 | -0.461 | stretch missed |
 | function_powerup (mV/fC) | 170 to 230 | 199 | 183 | 212 | 12.8 | met |
 | rearm_residual (% FS) | 0.5 | 0.109 | 0.382 | 1.65 | -1.15 | fails at fast_hot |
@@ -92,7 +92,7 @@ make event
 | VALID, READY | logic out | | held level valid, channel armed |
 | VDD, VSS | supply | 1.2 V, 0 V | one supply, ripple is on VDD |
 
-The rising edge of STROBE must come between 20 ns before and 30 ns after the start of the charge, because the edge freezes the baseline and a later edge puts part of the step into it. RST_N must stay low until 20 us after VDD first reaches 1.08 V, so that the bias has settled before the power-up count starts. After RST_N rises, the sequencer holds the preamplifier in reset, and the VREF filter and the preamplifier's and the bias block's filtered gate lines in bypass, for 40 clock cycles, then clears and recovers before READY. The bypassed lines' leakage drops then build up again for 18 to 70 us, so an event soon after READY reads high: 0.59 mV 13 us after BYPASS falls and 0.08 mV after 90 us at tt, 1.95 mV and 0.00 mV at fast_hot (the change in held level that the switches cause, from the arrival bench on e53c76d against 1da14f6, extracted preamplifier, design review finding 45). Wait about 90 us after RST_N rises before you take levels that must agree within 0.1 mV.
+The rising edge of STROBE must come between 20 ns before and 30 ns after the start of the charge, because the edge freezes the baseline and a later edge puts part of the step into it. RST_N must stay low until 20 us after VDD first reaches 1.08 V, so that the bias has settled before the power-up count starts. That holds for a supply ramp of 10 us or longer (the startup bench's ramp); with a 1 us ramp, startup_bias fails at slow_cold, so hold RST_N low longer after a faster ramp (scratch copies of the startup bench on the bias block's schematic: after a 1 us ramp the bias lines settle 20.2 us after its end at slow_cold, 12.5 at tt and 7.8 at fast_hot, and after a 200 us ramp they are settled by its end at all three). After RST_N rises, the sequencer holds the preamplifier in reset, and the VREF filter and the preamplifier's and the bias block's filtered gate lines in bypass, for 40 clock cycles, then clears and recovers before READY. The bypassed lines' leakage drops then build up again for 18 to 70 us, so an event soon after READY reads high: 0.59 mV 13 us after BYPASS falls and 0.08 mV after 90 us at tt, 1.95 mV and 0.00 mV at fast_hot (the change in held level that the switches cause, from the arrival bench on e53c76d against 1da14f6, extracted preamplifier, design review finding 45). Wait about 90 us after RST_N rises before you take levels that must agree within 0.1 mV.
 
 ## Sequence
 
