@@ -470,7 +470,7 @@ Found in the netlists and the README
    * - 62
      - The bias block's level loop carried an ideal 50 fF capacitor, not the kit's device.
      - minor
-     - A 5.72 um cap_cmim; the loop holds 88 to 91 degrees with or without it.
+     - A 5.72 um cap_cmim; the loop holds 88 to 91 degrees with or without it (scratch AC deck, schematic).
      - ``startup``, ``psrr``.
    * - 63
      - The README's power-up wait and Cdet row omitted their conditions: a supply ramp of 10 us or longer, and the 0.5 us range.
